@@ -1,12 +1,31 @@
-sink test
-.include ../cells/sink.spice
-xs 0 col vbn vcn sink
-vbn vbn 0 0.6
-vcn vcn 0 0.9
-vcol col 0 1
-.dc vcol 0 {vdd} 0.01
+siecol column sink, current against column voltage
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+iref vdd iref 1u
+rref vdd iref 100meg
+
+xbias vdd 0 iref vbn vcn vaz bias
+xsink 0 col vbn vcn sink
+vcol col 0 1.0
+
+.dc vcol 0.5 {vdd-0.4} 0.005
+
 .control
+save all @m.xsink.xmb1.msky130_fd_pr__nfet_01v8[vds] @m.xsink.xmb1.msky130_fd_pr__nfet_01v8[vdsat] @m.xsink.xmb2.msky130_fd_pr__nfet_01v8[vds] @m.xsink.xmb2.msky130_fd_pr__nfet_01v8[vdsat]
+op
+let margin1 = @m.xsink.xmb1.msky130_fd_pr__nfet_01v8[vds] - @m.xsink.xmb1.msky130_fd_pr__nfet_01v8[vdsat]
+let margin2 = @m.xsink.xmb2.msky130_fd_pr__nfet_01v8[vds] - @m.xsink.xmb2.msky130_fd_pr__nfet_01v8[vdsat]
+let bottom_margin_mv = 1000*min(margin1, margin2)
+let current_ua = -1e6*i(vcol)
+print bottom_margin_mv current_ua
+
 run
-meas dc i1 find i(vcol) at=1.0
-print i1
+let sunk = -i(vcol)
+meas dc i_ref find sunk at=1.0
+let slope = deriv(sunk)
+meas dc g_ref find slope at=1.0
+let deviation_pct = 100*vecmax(abs(sunk - i_ref))/i_ref
+let rout_mohm = 1e-6/g_ref
+print deviation_pct rout_mohm
 .endc

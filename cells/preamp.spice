@@ -1,0 +1,64 @@
+.subckt preamp vdd vss vbn vaz pix ramp az vout
+
+* INPUT COUPLING
+* Column and ramp are summed on g2, so every decision happens at the auto-zero common mode.
+XCP1 g2 pix sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ C_pix, 2 x 1 pF units
+XCP2 g2 pix sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCR1 g2 ramp sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ C_ramp, 2 x 1 pF units
+XCR2 g2 ramp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCH1 g1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ C_hold, 4 x 1 pF units
+XCH2 g1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCH3 g1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCH4 g1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* INPUT PAIR
+XM1 mirror g1 tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 10 uA at gm/ID 20 (tt)
+XM2 vout g2 tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* MIRROR LOAD
+XM3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ wide to keep VSG near 1.2 V at ss_cold
+XM4 vout mirror vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* TAIL
+XMT1 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 20 sink units, 20 uA
+XMT2 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT4 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT6 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT7 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT8 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT9 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT10 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT11 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT12 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT13 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT14 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT15 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT16 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT17 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT18 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT19 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT20 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* AUTO-ZERO SWITCHES
+* NMOS only, held at 0 V while open, so a vout pinned at VDD leaks little into g2.
+XS2 vout az_on g2 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ Ron well under 100 kOhm at ss_cold
+XS1 vaz az_on g1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XD2 g2 az_off g2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ half-size dummy
+XD1 g1 az_off g1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* SWITCH DRIVERS
+XI1P az_off az vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XI1N az_off az vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI2P az_on az_off vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XI2N az_on az_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* WIRE LOADS
+Cw_g2 g2 vss 10f   $ wire-load estimate
+Cw_g1 g1 vss 10f   $ wire-load estimate
+Cw_vout vout vss 10f   $ wire-load estimate
+Cw_mirror mirror vss 5f   $ wire-load estimate
+Cw_tail tail vss 5f   $ wire-load estimate
+Cw_az az_on vss 3f   $ wire-load estimate
+.ends
