@@ -2,22 +2,26 @@
 
 * INPUT COUPLING
 * Column and ramp are summed on g2, so every decision happens at the auto-zero common mode.
-XCP1 g2 pix sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ C_pix, 2 x 1 pF units
+XCP1 g2 pix sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ C_pix, 3 x 1 pF units, sized for the noise row
 XCP2 g2 pix sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCR1 g2 ramp sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ C_ramp, 2 x 1 pF units
+XCP3 g2 pix sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCR1 g2 ramp sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ C_ramp, equal to C_pix for unity trip gain
 XCR2 g2 ramp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCH1 g1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ C_hold, 4 x 1 pF units
+XCR3 g2 ramp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCH1 g1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ C_hold, 6 x 1 pF units, matches g2
 XCH2 g1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCH3 g1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCH4 g1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCH5 g1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCH6 g1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * INPUT PAIR
-XM1 mirror g1 tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 10 uA at gm/ID 20 (tt)
-XM2 vout g2 tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM1 mirror g1 tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 10 uA, gm/ID 21 at L 0.5 (tt)
+XM2 vout g2 tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * MIRROR LOAD
-XM3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ wide to keep VSG near 1.2 V at ss_cold
-XM4 vout mirror vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58   $ gm/ID 16 at L 0.5, ss_cold: VSG 1.14 V leaves the pair its drain room
+XM4 vout mirror vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * TAIL
 XMT1 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 20 sink units, 20 uA
@@ -43,10 +47,10 @@ XMT20 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 p
 
 * AUTO-ZERO SWITCHES
 * NMOS only, held at 0 V while open, so a vout pinned at VDD leaks little into g2.
-XS2 vout az_on g2 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ Ron well under 100 kOhm at ss_cold
-XS1 vaz az_on g1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XD2 g2 az_off g2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ half-size dummy
-XD1 g1 az_off g1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2 vout az_on g2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ Ron 25 kOhm at ss_cold, where vaz leaves it 0.8 V of gate drive
+XS1 vaz az_on g1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD2 g2 az_off g2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ half-size dummy
+XD1 g1 az_off g1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SWITCH DRIVERS
 XI1P az_off az vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

@@ -1,0 +1,41 @@
+siecol auto-zero loop, phase margin
+
+.include ../cells/bias.spice
+.include ../cells/sink.spice
+.include ../cells/preamp.spice
+.include ../cells/latch.spice
+.include pixel.inc
+
+* SUPPLY, REFERENCE AND PIXEL
+vdd vdd 0 {vdd}
+iref vdd iref 1u
+rref vdd iref 100meg
+vfd fd 0 {vdd-0.1}
+xpixel vdd fd col pixel
+vramp ramp 0 0.9
+
+* CHANNEL
+* The loop runs from vout through the switch to g2 and back through the pair, all inside the preamplifier.
+* A test source in series with its vaz pin drives g1 from outside the loop. With vout = A (g1 - g2) and
+* g2 = B vout, the return ratio is A B = g2 / (g1 - g2), read with the loop closed and loaded as in the channel.
+xbias vdd 0 iref vbn vcn vaz bias
+xsink 0 col vbn vcn sink
+vtest vaz vaz_test dc 0 ac 1
+xpre vdd 0 vbn vaz_test col ramp az vout preamp
+xlatch vdd 0 vaz vout clk en dec latch
+vaz az 0 {vdd}
+vclk clk 0 0
+ven en 0 0
+cdec dec 0 5f
+
+.control
+ac dec 50 100 10g
+let loop = v(xpre.g2)/(v(xpre.g1) - v(xpre.g2))
+let loop_db = db(loop)
+let loop_phase = 180/pi*cph(loop)
+meas ac crossover_hz when loop_db = 0 fall=1
+meas ac crossover_phase find loop_phase at=crossover_hz
+let phase_margin_deg = 180 + crossover_phase
+let dc_loop_db = loop_db[0]
+print dc_loop_db crossover_hz phase_margin_deg
+.endc

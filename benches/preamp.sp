@@ -1,0 +1,57 @@
+siecol preamplifier, gain at the auto-zero point
+
+.include ../cells/bias.spice
+.include ../cells/sink.spice
+.include ../cells/preamp.spice
+.include ../cells/latch.spice
+.include pixel.inc
+
+* SUPPLY, REFERENCE AND PIXEL
+vdd vdd 0 {vdd}
+iref vdd iref 1u
+rref vdd iref 100meg
+vfd fd 0 {vdd-0.1}
+xpixel vdd fd col pixel
+
+* CONTROLS AND RAMP
+* az opens at 100 ns. The ramp then steps by +0.4 mV at 400 ns and by -0.8 mV at 700 ns, so the gain
+* comes from two settled levels either side of the auto-zero point, clear of the injection offset.
+vaz az_src 0 PWL(0 {vdd} 100n {vdd} 100.2n 0)
+raz az_src az 1k
+vramp ramp_src 0 PWL(0 0.9 400n 0.9 401n 0.9004 700n 0.9004 701n 0.8996)
+rramp ramp_src ramp 500
+
+* CHANNEL
+* As in the channel, with the latch idle as its load.
+xbias vdd 0 iref vbn vcn vaz bias
+xsink 0 col vbn vcn sink
+xpre vdd 0 vbn vaz col ramp az vout preamp
+xlatch vdd 0 vaz vout clk en dec latch
+vclk clk 0 0
+ven en 0 0
+cdec dec 0 5f
+
+.tran 0.1n 1000n 0 1n
+
+.control
+save all @m.xpre.xmt1.msky130_fd_pr__nfet_01v8[vds] @m.xpre.xmt1.msky130_fd_pr__nfet_01v8[vdsat] @m.xpre.xmt1.msky130_fd_pr__nfet_01v8[id]
+op
+let tail_margin_mv = 1000*(@m.xpre.xmt1.msky130_fd_pr__nfet_01v8[vds] - @m.xpre.xmt1.msky130_fd_pr__nfet_01v8[vdsat])
+* The tail is twenty equal units in parallel.
+let tail_current_ua = 20e6*@m.xpre.xmt1.msky130_fd_pr__nfet_01v8[id]
+let vaz_v = v(vaz)
+print tail_margin_mv tail_current_ua vaz_v
+
+run
+let gates = v(xpre.g1) - v(xpre.g2)
+meas tran out_high find v(vout) at=690n
+meas tran out_low find v(vout) at=990n
+meas tran in_high find gates at=690n
+meas tran in_low find gates at=990n
+let gain = (out_high - out_low)/(in_high - in_low)
+meas tran out_start find v(vout) at=700n
+let settled = out_start + 0.632*(out_low - out_start)
+meas tran crossing when v(vout)=$&settled cross=1 from=700n
+let time_constant_ns = 1e9*(crossing - 701n)
+print gain time_constant_ns
+.endc
