@@ -110,7 +110,7 @@ def measures(plan, step_mv):
             f"  let trip_error_mv = 1000 * ((ramp_edge - ramp_az{index}) - (col_reset{index} - col_signal{index}))",
             f"  let g2g1_drift_mv = 1000 * (gates_edge - offset_gates{index})",
             "  print trip_error_mv g2g1_drift_mv",
-            f"  if abs(trip_error_mv) > {8 * 0.25}",
+            f"  if abs(trip_error_mv) > {8 * step_mv}",
             "    let errors = errors + 1",
             "  end",
             "else",
@@ -129,7 +129,21 @@ def measures(plan, step_mv):
     return "\n".join(lines)
 
 
+def control(plan, step_mv, gates="v(xchannel.xpre.g2) - v(xchannel.xpre.g1)"):
+    """The lines after 'run': supply, lock state and gate difference, then each conversion's measures."""
+    return "\n".join([
+        "let supply = vecmax(v(vdd))",
+        "let high = v(trip) gt (supply / 2)",
+        f"let gates = {gates}",
+        "let errors = 0",
+        "",
+        measures(plan, step_mv),
+    ])
+
+
 def deck(step_mv):
+    if not step_mv > 0:
+        raise ValueError(f"the ramp step must be positive, not {step_mv} mV")
     plan = schedule(step_mv)
     stop = falling(plan[-1]["end"]) + 40
     return f"""siecol channel, three conversions with seq in the loop
@@ -176,12 +190,7 @@ cdec dec 0 5f
 .control
 save v(col) v(ramp) v(trip) v(vdd) v(xchannel.xpre.g2) v(xchannel.xpre.g1) i(vdd) i(vpix)
 run
-let supply = vecmax(v(vdd))
-let high = v(trip) gt (supply / 2)
-let gates = v(xchannel.xpre.g2) - v(xchannel.xpre.g1)
-let errors = 0
-
-{measures(plan, step_mv)}
+{control(plan, step_mv)}
 .endc
 """
 
@@ -191,7 +200,11 @@ def main():
     parser.add_argument("--step-mv", type=float, default=0.25)
     parser.add_argument("--out", default=str(Path(__file__).with_name("channel.sp")))
     args = parser.parse_args()
-    Path(args.out).write_text(deck(args.step_mv))
+    try:
+        text = deck(args.step_mv)
+    except ValueError as error:
+        parser.error(str(error))
+    Path(args.out).write_text(text)
 
 
 if __name__ == "__main__":
