@@ -14,11 +14,12 @@ AUTOZERO = 64
 STEP = 128  # falling edge of the ramp step, counted from the edge that samples start
 STEP_DOWN_MV = 16.0
 WINDOW_AFTER_IDEAL = 48  # ramp steps run past the ideal trip before the next pixel
+WINDOW_SHARE = 0.15  # and a share of the signal, for the source follower's gain
 GAP = 8  # clocks between the end of one window and the next start
 
 # STIMULUS
-RESET_END_US = 4.0
-FIRST_START = 220  # falling edge that samples the first start
+RESET_END_US = 8.0
+FIRST_START = 420  # falling edge that samples the first start
 RAMP_START_V = 0.9
 RAMP_EDGE_NS = 1.0
 PIXEL_EDGE_NS = 10.0
@@ -39,7 +40,7 @@ def schedule(step_mv):
     plan, start = [], FIRST_START
     for name, signal_mv in CONVERSIONS:
         ideal = start + STEP + round((signal_mv + STEP_DOWN_MV) / step_mv)
-        end = ideal + round(WINDOW_AFTER_IDEAL * 0.25 / step_mv)
+        end = ideal + round((WINDOW_AFTER_IDEAL * 0.25 + WINDOW_SHARE * abs(signal_mv)) / step_mv)
         plan.append({"name": name, "signal_mv": signal_mv, "start": start, "ideal": ideal, "end": end})
         start = end + GAP
     return plan
@@ -100,7 +101,7 @@ def measures(plan, step_mv):
             "let locked = window * high",
             "let samples = length(locked)",
             "let rises = locked[1,samples-1] * (1 - locked[0,samples-2])",
-            f"let decisions{index} = mean(rises) * (samples - 1)",
+            f"let decisions{index} = floor(mean(rises) * (samples - 1) + 0.5)",
             "let first = vecmin(time * locked + (1 - locked))",
             f"if decisions{index} = 1",
             # Trip rises at N(k+1), half a clock after the rising edge R(k) that decided.

@@ -55,7 +55,7 @@ noise v(vout, xpre.g1) vtest lin 11 0.9e6 1.1e6 1
 noise v(col) vtest dec 20 $&low_hz $&high_hz
 
 * LATCH INPUTS
-noise v(xlatch.gp, xlatch.gn) vtest dec 20 $&low_hz $&high_hz
+noise v(xlatch.gate_p, xlatch.gate_n) vtest dec 20 $&low_hz $&high_hz
 
 * COMPARE MODE
 run

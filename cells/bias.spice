@@ -6,10 +6,9 @@ XMR2 iref vcn ref_mid vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.5
 XMR1 ref_mid iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ unit, 1 uA at Vov 0.19 V (tt)
 
 * VBN FILTER
-* Low-pass between the reference diode and the sink and tail gates, so the reference's noise stays out of the column.
+* With the gates of the sink and the tail (about 3.5 pF) it makes a 1.4 MHz low-pass, which keeps the
+* reference diode's noise out of the column. A filter cap of its own would slow start-up.
 XRF iref vbn vss sky130_fd_pr__res_high_po w=0.35 l=35   $ about 33 kOhm
-XCF1 vbn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ 1 pF unit
-XCF2 vbn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * NMOS COPY AND PMOS MIRROR
 * The copy has no cascode, so it conducts from the first instant and the generator can't hold at zero current.
