@@ -53,28 +53,31 @@ alterparam threshold = $&level
 
 * PINS AT THE LATCH EDGES
 * v(inp) - v(inn) just before each rising edge from 1000 ns to 1480 ns, clock running, then gated.
-let running_mv = 0
-let gated_mv = 0
 alterparam enable = 1
 reset
 tran 0.1n 1500n 0 2n
 let pins = v(xchannel.vaz) - v(xchannel.vout)
+let running_mv = 0
 let edge = 999.9n
 repeat 25
   meas tran sample find pins at=$&edge
   let running_mv = running_mv + 1000*sample/25
   let edge = edge + 20n
 end
+print running_mv
+set running = "$&running_mv"
+
 alterparam enable = 0
 reset
 tran 0.1n 1500n 0 2n
 let pins = v(xchannel.vaz) - v(xchannel.vout)
+let gated_mv = 0
 let edge = 999.9n
 repeat 25
   meas tran sample find pins at=$&edge
   let gated_mv = gated_mv + 1000*sample/25
   let edge = edge + 20n
 end
-let kickback_mv = running_mv - gated_mv
-print running_mv gated_mv kickback_mv
+let kickback_mv = $running - gated_mv
+print gated_mv kickback_mv
 .endc

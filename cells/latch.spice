@@ -65,14 +65,15 @@ XMKN clk_sa gate_n clk_sa vss sky130_fd_pr__nfet_01v8_lvt w=1.7 l=2.5 ad=0.49 as
 
 * SR LATCH
 * out_p and out_n drive the bottom device of each stack, so their load does not depend on the stored
-* state. With the order reversed the latch favoured its last decision by about 3 mV.
-XMSA1 q q_b stack_p vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ small load on out_p
-XMSA2 stack_p out_p vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMSA3 q out_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* state, and only minimum devices, so a gate that switches adds little Miller load. The latch otherwise
+* favours its last decision (by 3 mV at the pins with the stack reversed, 1.6 mV at ff_hot with 0.84 um inputs).
+XMSA1 q q_b stack_p vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ feedback side, off the StrongARM load
+XMSA2 stack_p out_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum load on out_p
+XMSA3 q out_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMSA4 q q_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMSB1 q_b q stack_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ as the q side
-XMSB2 stack_n out_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMSB3 q_b out_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMSB1 q_b q stack_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMSB2 stack_n out_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSB3 q_b out_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMSB4 q_b q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * OUTPUT
