@@ -34,7 +34,35 @@ current mirror: a complete practical guide from principle to PCB test", section 
 
 ## Results
 
-RESULTS_TABLE
+All figures come from one `signoff run signoff/siecol.toml` on the schematic (the blocks' SPICE with
+junction areas and estimated wire loads; nothing is drawn yet), at tt (1.8 V, 27 C), ss_cold (1.62 V,
+-20 C, passives high) and ff_hot (1.98 V, 85 C, passives low). The noise figure is an estimate from
+.noise. Rows not met or not built yet are listed in signoff/pending.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| function_tt: conversions in error | 0 | 0 | | | met |
+| function: conversions in error | 0 | 0 | 0 | 0 | met |
+| trip_tt: trip error (-2 mV, dark, 200 mV) | +/-1 mV | 0.16, 0.26, 0.21 mV | | | met |
+| trip: trip error (-2 mV, dark, 200 mV) | +/-2 mV | 0.16, 0.26, 0.21 mV | -0.21, 0.00, 0.01 mV | 0.56, 0.54, 0.70 mV | met |
+| sink_flat: current change, 0.5 V to VDD - 0.4 V | 1 % | 0.056 % | 0.042 % | 0.083 % | met on the schematic; the extracted core is pending |
+| offset: mean -/+ 3 sigma, 30 samples | +/-3 mV | -0.42, 0.72 mV | -0.66, 0.36 mV | -0.15, 1.12 mV | met |
+| offset_stretch | +/-1.5 mV | | | | met (stretch) |
+| noise: input-referred CDS noise | 250 uV | 203 uV | 196 uV | 236 uV | met |
+| noise_stretch | 180 uV | | | | missed (stretch) |
+| overdrive_time: 0.5 mV, both signs | 10 ns | 0.92 ns | 1.33 ns | 0.75 ns | met |
+| overdrive_correct: wrong decisions | 0 | 0 | 0 | 0 | met |
+| az_phase_margin | 60 deg | 94 deg | 89 deg | 94 deg | met |
+| startup: settled within 1 % | 20 us | 4.2 us | 4.5 us | 4.0 us | met |
+| preamp_gain | 30 | 52.8 | 53.9 | 49.3 | met |
+| power | 120 uW | 68.2 uW | | | met |
+| model_trip | 0.5 mV | | | | pending: the model is not built yet |
+| logic_bench, logic_reset | 0 | | | | pending: the logic bench is not built yet |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | | | | pending: the flow is not built yet |
+
+The sink holds its current to 1 % down to a column voltage of 0.25 V (ss_cold) to 0.32 V (ff_hot).
+
+![sink current against column voltage](doc/sink.png)
 
 ## Set-up
 
@@ -65,5 +93,6 @@ configuration in signoff/ and then the tests.
 | tests/ | pytest tests |
 | doc/ | design review table, design notes, gm/ID plot |
 
-doc/gmid.png is written by `make gmid` (copied from build/gmid). benches/channel.sp and
+doc/gmid.png is written by `make gmid` (copied from build/gmid), doc/sink.png by doc/plot_sink.py from
+the sink bench's sweeps of a sign-off run, and benches/channel.sp and
 benches/channel_fine.sp are written by `make decks`.
