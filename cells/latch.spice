@@ -9,7 +9,7 @@ XRC inp copy vss sky130_fd_pr__res_high_po w=0.35 l=355   $ 354 kOhm, the preamp
 XCC copy vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85   $ 50 fF, its output node
 XRP copy gate_p vss sky130_fd_pr__res_high_po w=0.35 l=50   $ 51 kOhm, as XRN
 XCP gate_p vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6   $ 76 fF, as XCN
-XRN inn gate_n vss sky130_fd_pr__res_high_po w=0.35 l=50   $ 51 kOhm keeps vout's own 50 fF out of the evaluation
+XRN inn gate_n vss sky130_fd_pr__res_high_po w=0.35 l=50   $ 51 kOhm, the most the 30 ns lag allows, holds vout's own 50 fF off the gate for 1.5 ns
 XCN gate_n vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6   $ 76 fF for kT/C, adds (350 + 51) kOhm x 76 fF = 30 ns of lag
 
 * CLOCK AND ENABLE BUFFERS
@@ -40,14 +40,14 @@ XMG1P nor_mid clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.2
 XMG2P clk_en en_held_b nor_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMB1N clk_en_b clk_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum
 XMB1P clk_en_b clk_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMB2N clk_sa clk_en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 0.1 ns edges into about 25 fF
+XMB2N clk_sa clk_en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 0.08 to 0.16 ns edges with both compensation devices on clk_sa
 XMB2P clk_sa clk_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * STRONGARM
 XMIP drain_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 4 um2 for 4 mV of pair mismatch; gm/ID 24 at VGS 0.55 V (ss_cold) and 9.5 at 0.7 V (tt), L 0.5
 XMIN drain_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMT tail clk_sa vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ switch, the pair sets the current
-XMXP out_p out_n drain_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ L 0.3 halves the short-channel mismatch, of which 0.06 reaches the input
+XMXP out_p out_n drain_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ L 0.3 halves the short-channel mismatch, of which 0.07 reaches the input
 XMXN out_n out_p drain_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMYP out_p out_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum length, turns on late so its mismatch hardly counts
 XMYN out_n out_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -60,13 +60,14 @@ XMRDN drain_n clk_sa vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 * Each gate also carries an lvt device with drain and source on clk_sa. Its channel empties as clk_sa
 * rises, while the input device's channel fills, so most of the common-mode kickback cancels at every
 * corner and input level. W/L 1.7/2.5 holds about the pair's channel charge with a fifth of its overlap.
-XMKP clk_sa gate_p clk_sa vss sky130_fd_pr__nfet_01v8_lvt w=1.7 l=2.5 ad=0.49 as=0.49 pd=3.98 ps=3.98   $ sized for pin residue under 2 mV at every corner
+XMKP clk_sa gate_p clk_sa vss sky130_fd_pr__nfet_01v8_lvt w=1.7 l=2.5 ad=0.49 as=0.49 pd=3.98 ps=3.98   $ sized for the least pin residue at the vaz of each corner
 XMKN clk_sa gate_n clk_sa vss sky130_fd_pr__nfet_01v8_lvt w=1.7 l=2.5 ad=0.49 as=0.49 pd=3.98 ps=3.98
 
 * SR LATCH
 * out_p and out_n drive the bottom device of each stack, so their load does not depend on the stored
-* state, and only minimum devices, so a gate that switches adds little Miller load. The latch otherwise
-* favours its last decision (by 3 mV at the pins with the stack reversed, 1.6 mV at ff_hot with 0.84 um inputs).
+* state, and only minimum devices, so a gate that switches adds little Miller load. Otherwise the latch
+* leans toward its last decision (6 mV of hysteresis at the pins with the stack reversed, 1.6 mV at ff_hot
+* with 0.84 um inputs).
 XMSA1 q q_b stack_p vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ feedback side, off the StrongARM load
 XMSA2 stack_p out_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum load on out_p
 XMSA3 q out_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -81,7 +81,7 @@ covers it. Results are those of the runs named in doc/notes.md.
      - The CPU total of the runs came to about 50 minutes on two cores.
      - low
      - Power comes from the channel bench, the offset bench is short, faults aim at short benches.
-     - one whole signoff run on two cores, timed in doc/notes.md
+     - one whole signoff run on two cores in CI: 755 s, CI in all 797 s (doc/notes.md)
    * - S1
      - After power-up with az low, C_hold is empty and the vaz leg cannot charge it within the first
        auto-zero, so the first conversion's reference is low.

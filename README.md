@@ -34,7 +34,7 @@ current mirror: a complete practical guide from principle to PCB test", section 
 
 ## Results
 
-All figures come from one `signoff run signoff/siecol.toml` on the schematic (the blocks' SPICE with
+All figures come from `signoff run signoff/siecol.toml`, run by CI on a clean clone, on the schematic (the blocks' SPICE with
 junction areas and estimated wire loads; nothing is drawn yet), at tt (1.8 V, 27 C), ss_cold (1.62 V,
 -20 C, passives high) and ff_hot (1.98 V, 85 C, passives low). The noise figure is an estimate from
 .noise. Rows not met or not built yet are listed in signoff/pending.

@@ -53,8 +53,17 @@ come from schematic runs of the named bench through `signoff sim` unless the ent
 - A single input RC of equal time constant left up to 1.4 mV of kickback residue on the StrongARM's
   gates at ss_cold. The vaz side now passes a copy of the preamplifier's output section first, and
   an lvt device per gate cancels most of the common-mode kickback.
-- With the SR latch's stacks in the other order the latch favoured its last decision by about 3 mV.
-  The StrongARM outputs now drive the bottom device of each stack.
+- With the SR latch's stacks in the other order the latch favoured its last decision (6 mV of
+  hysteresis at the pins). The StrongARM outputs now drive the bottom device of each stack, through
+  minimum devices.
+- The latch alone, measured in scratch decks: offset sigma 4.4 mV over 12 seeds at tt (about 0.2 mV at
+  the channel input), 12.6 uW at tt with en high, 1.3 uW with en low because the clock buffers still
+  toggle. Its pin kickback misses the 0.1 mV input aim in one case, 2.3 mV at the pins (0.12 mV at the
+  input) with both inputs at 0.55 V at ss_cold, below the vaz that corner gives (0.86 V).
+- The same scratch runs, at ngspice's default tolerances, found a wrong overdrive decision at ss_cold
+  with a 2 ns maximum step. With the configuration's reltol of 1e-4 the overdrive bench gives the same
+  figures at 2 ns and 0.5 ns at the three corners (1.27 to 1.31 ns at ss_cold, no wrong decision), so
+  the benches keep 2 ns.
 
 ## Sequencer (first cut)
 - d_cosim holds seq's outputs at 0 until the first falling clock edge after time zero, so az read
@@ -80,6 +89,7 @@ All on the schematic, through `signoff sim` unless said otherwise.
 | run | command | result |
 |---|---|---|
 | whole sign-off, 5 cores | `signoff run signoff/siecol.toml -j 5` | SIGNOFF OPEN, 13 of 19 rows met, the six open rows are the model, logic and flow rows; 319 s |
+| CI on two cores (finding 11) | `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone | passed; the same figures; `signoff run` 755 s, the whole of CI 797 s |
 | slope (finding 5) | `signoff sim signoff/siecol.toml channel_fine --corner tt` | at 0.0625 mV per clock, trip errors of 0.04 mV (-2 mV) and 0.01 mV (dark), against 0.16 and 0.26 mV at 0.25 mV per clock. The 200 mV conversion needs 3456 clocks at that slope, past seq's end of ramp (2112 clocks), so it ended with no decision, as an over-range pixel should; 689 s |
 | kickback (finding 3) | `make kickback` | mean of v(inp) - v(inn) at the latch edges, clock running less clock gated: -0.19 mV (tt), 0.59 mV (ss_cold), -1.27 mV (ff_hot) at the pins, which is -8, 25 and -53 uV at the channel input (gain about 50, attenuation 0.48) |
 | crossing, ss, 1.62 V, 85 C | `make crossings` | preamp gain 51.1, tail margin 76 mV, tail 20.2 uA; sink 0.051 %, margin 71 mV; start-up 4.7 us; phase margin 93 deg; overdrive 1.24 ns, no wrong decision |
