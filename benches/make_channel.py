@@ -13,7 +13,7 @@ FALL_NS = 10.0 + EDGE_NS / 2  # mid-swing of the falling edge of cycle 0
 AUTOZERO = 64
 STEP = 128  # falling edge of the ramp step, counted from the edge that samples start
 STEP_DOWN_MV = 16.0
-WINDOW_AFTER_IDEAL = 48  # ramp steps run past the ideal trip before the next pixel
+WINDOW_AFTER_IDEAL_MV = 12.0  # the ramp runs this far past the ideal trip before the next pixel
 WINDOW_SHARE = 0.15  # and a share of the signal, for the source follower's gain
 GAP = 8  # clocks between the end of one window and the next start
 
@@ -40,7 +40,7 @@ def schedule(step_mv):
     plan, start = [], FIRST_START
     for name, signal_mv in CONVERSIONS:
         ideal = start + STEP + round((signal_mv + STEP_DOWN_MV) / step_mv)
-        end = ideal + round((WINDOW_AFTER_IDEAL * 0.25 + WINDOW_SHARE * abs(signal_mv)) / step_mv)
+        end = ideal + round((WINDOW_AFTER_IDEAL_MV + WINDOW_SHARE * abs(signal_mv)) / step_mv)
         plan.append({"name": name, "signal_mv": signal_mv, "start": start, "ideal": ideal, "end": end})
         start = end + GAP
     return plan

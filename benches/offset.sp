@@ -37,6 +37,7 @@ run
 meas tran ramp_az find v(ramp) at=640n
 let crossed = (v(dec) gt 0.5*vecmax(v(vdd))) * (time ge 850n)
 let first = vecmin(time*crossed + 1*(1 - crossed))
+* With no crossing the ramp's last level is read, which fails the row.
 if first > 1
   let first = 1849n
 end
