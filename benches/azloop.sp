@@ -1,9 +1,5 @@
 siecol auto-zero loop, phase margin
 
-.include ../cells/bias.spice
-.include ../cells/sink.spice
-.include ../cells/preamp.spice
-.include ../cells/latch.spice
 .include pixel.inc
 
 * SUPPLY, REFERENCE AND PIXEL
@@ -15,14 +11,14 @@ xpixel vdd fd col pixel
 vramp ramp 0 0.9
 
 * CHANNEL
-* The loop runs from vout through the switch to g2 and back through the pair, all inside the preamplifier.
-* A test source in series with its vaz pin drives g1 from outside the loop. With vout = A (g1 - g2) and
-* g2 = B vout, the return ratio is A B = g2 / (g1 - g2), read with the loop closed and loaded as in the channel.
-xbias vdd 0 iref vbn vcn vaz bias
-xsink 0 col vbn vcn sink
-vtest vaz vaz_test dc 0 ac 1
-xpre vdd 0 vbn vaz_test col ramp az vout preamp
+* The loop runs from vout through the switch to g2 and back through the pair, all inside the core.
+* A test source drives the vaz pin through 1 F, which leaves the operating point alone and moves g1
+* through its switch from outside the loop. With vout = A (g1 - g2) and g2 = B vout, the return ratio
+* is A B = g2 / (g1 - g2), read with the loop closed and loaded as in the channel.
+xcore vdd 0 iref col ramp az vaz vout core
 xlatch vdd 0 vaz vout clk en dec latch
+vtest test 0 dc 0 ac 1
+ctest test vaz 1
 vaz az 0 {vdd}
 vclk clk 0 0
 ven en 0 0
@@ -30,7 +26,7 @@ cdec dec 0 5f
 
 .control
 ac dec 50 100 10g
-let loop = v(xpre.g2)/(v(xpre.g1) - v(xpre.g2))
+let loop = v(xcore.g2)/(v(xcore.g1) - v(xcore.g2))
 let loop_db = db(loop)
 let loop_phase = 180/pi*cph(loop)
 meas ac crossover_hz when loop_db = 0 fall=1

@@ -130,7 +130,7 @@ def measures(plan, step_mv):
     return "\n".join(lines)
 
 
-def control(plan, step_mv, gates="v(xchannel.xpre.g2) - v(xchannel.xpre.g1)"):
+def control(plan, step_mv, gates="v(xchannel.xcore.g2) - v(xchannel.xcore.g1)"):
     """The lines after 'run': supply, lock state and gate difference, then each conversion's measures."""
     return "\n".join([
         "let supply = vecmax(v(vdd))",
@@ -189,7 +189,7 @@ cdec dec 0 5f
 .tran 0.1n {stop:.1f}n 0 2n uic
 
 .control
-save v(col) v(ramp) v(trip) v(vdd) v(xchannel.xpre.g2) v(xchannel.xpre.g1) i(vdd) i(vpix)
+save v(col) v(ramp) v(trip) v(vdd) v(xchannel.xcore.g2) v(xchannel.xcore.g1) i(vdd) i(vpix)
 run
 {control(plan, step_mv)}
 .endc

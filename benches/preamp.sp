@@ -1,9 +1,5 @@
 siecol preamplifier, gain at the auto-zero point
 
-.include ../cells/bias.spice
-.include ../cells/sink.spice
-.include ../cells/preamp.spice
-.include ../cells/latch.spice
 .include pixel.inc
 
 * SUPPLY, REFERENCE AND PIXEL
@@ -23,9 +19,7 @@ rramp ramp_src ramp 500
 
 * CHANNEL
 * As in the channel, with the latch idle as its load.
-xbias vdd 0 iref vbn vcn vaz bias
-xsink 0 col vbn vcn sink
-xpre vdd 0 vbn vaz col ramp az vout preamp
+xcore vdd 0 iref col ramp az vaz vout core
 xlatch vdd 0 vaz vout clk en dec latch
 vclk clk 0 0
 ven en 0 0
@@ -34,16 +28,11 @@ cdec dec 0 5f
 .tran 0.1n 1000n 0 1n
 
 .control
-save all @m.xpre.xmt1.msky130_fd_pr__nfet_01v8[vds] @m.xpre.xmt1.msky130_fd_pr__nfet_01v8[vdsat] @m.xpre.xmt1.msky130_fd_pr__nfet_01v8[id]
-op
-let tail_margin_mv = 1000*(@m.xpre.xmt1.msky130_fd_pr__nfet_01v8[vds] - @m.xpre.xmt1.msky130_fd_pr__nfet_01v8[vdsat])
-* The tail is twenty equal units in parallel.
-let tail_current_ua = 20e6*@m.xpre.xmt1.msky130_fd_pr__nfet_01v8[id]
-let vaz_v = v(vaz)
-print tail_margin_mv tail_current_ua vaz_v
-
+save v(vout) v(vaz) v(xcore.g1) v(xcore.g2) v(xcore.tail)
 run
-let gates = v(xpre.g1) - v(xpre.g2)
+meas tran vaz_v find v(vaz) at=90n
+meas tran tail_v find v(xcore.tail) at=90n
+let gates = v(xcore.g1) - v(xcore.g2)
 meas tran out_high find v(vout) at=690n
 meas tran out_low find v(vout) at=990n
 meas tran in_high find gates at=690n
@@ -53,5 +42,5 @@ meas tran out_start find v(vout) at=700n
 let settled = out_start + 0.632*(out_low - out_start)
 meas tran crossing when v(vout)=$&settled cross=1 from=700n
 let time_constant_ns = 1e9*(crossing - 701n)
-print gain time_constant_ns
+print gain time_constant_ns vaz_v tail_v
 .endc

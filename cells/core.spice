@@ -1,10 +1,50 @@
-.subckt preamp vdd vss vbn vaz pix ramp az vout
+.subckt core vdd vss iref col ramp az vaz vout
+
+* REFERENCE LEG
+* The bottom device is a diode from the top of its cascode, so its drain sits where the sink's bottom devices sit.
+XMR2 iref vcn ref_mid vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ cascode unit
+XMR1 ref_mid iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ unit, 1 uA at Vov 0.19 V (tt)
+
+* VBN FILTER
+* With the gates of the sink and the tail (about 3.5 pF) it makes a 1.4 MHz low-pass, which keeps the
+* reference diode's noise out of the column. A filter cap of its own would slow start-up.
+XRF iref vbn vss sky130_fd_pr__res_high_po w=0.35 l=35   $ about 33 kOhm
+
+* NMOS COPY AND PMOS MIRROR
+* The copy has no cascode, so it conducts from the first instant and the generator can't hold at zero current.
+XMC0 pgate vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ unit
+XMP0 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 1 uA at VSG 1.24 V (tt)
+XMP1 vcn pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* CASCODE BIAS
+XMQ vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ quarter unit, Vth + 2Vov
+
+* AUTO-ZERO LEVEL
+* An lvt diode over a poly drop, so the tail keeps that drop at every corner. The diode runs at four
+* times the pair's density, which adds a drop that grows with temperature, where the tail needs it.
+* The leg carries four units, so that vaz and C_hold charge within 2 us of power-up.
+XMP2 vaz pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP3 vaz pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP4 vaz pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP5 vaz pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD vaz vaz vaz_low vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 4 uA on a tenth of one pair device's width
+XRZ vaz_low vss vss sky130_fd_pr__res_high_po w=0.35 l=42   $ about 42 kOhm, 0.17 V at 4 uA
+XCZ1 vaz vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ vaz filter, 2 pF
+XCZ2 vaz vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* SINK BOTTOM UNITS
+XMB1 mid vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ unit, 1 uA at Vov 0.19 V (tt)
+XMB2 mid vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* SINK CASCODES
+XMS1 col vcn mid vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ twice the bottom unit's W/L for drain margin
+XMS2 col vcn mid vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INPUT COUPLING
 * Column and ramp are summed on g2, so every decision happens at the auto-zero common mode.
-XCP1 g2 pix sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ C_pix, 3 x 1 pF units, sized for the noise row
-XCP2 g2 pix sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCP3 g2 pix sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCP1 g2 col sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ C_pix, 3 x 1 pF units, sized for the noise row
+XCP2 g2 col sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCP3 g2 col sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCR1 g2 ramp sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ C_ramp, equal to C_pix for unity trip gain
 XCR2 g2 ramp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCR3 g2 ramp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -16,12 +56,12 @@ XCH5 g1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCH6 g1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * INPUT PAIR
-XM1 mirror g1 tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 10 uA, gm/ID 21 at L 0.5 (tt)
+XM1 load g1 tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 10 uA, gm/ID 21 at L 0.5 (tt)
 XM2 vout g2 tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * MIRROR LOAD
-XM3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58   $ gm/ID 16 at L 0.5, ss_cold: VSG 1.14 V leaves the pair its drain room
-XM4 vout mirror vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XM3 load load vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58   $ gm/ID 16 at L 0.5, ss_cold: VSG 1.14 V leaves the pair its drain room
+XM4 vout load vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * TAIL
 XMT1 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 20 sink units, 20 uA
@@ -57,12 +97,4 @@ XI1P az_off az vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=
 XI1N az_off az vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI2P az_on az_off vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XI2N az_on az_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* WIRE LOADS
-Cw_g2 g2 vss 10f   $ wire-load estimate
-Cw_g1 g1 vss 10f   $ wire-load estimate
-Cw_vout vout vss 10f   $ wire-load estimate
-Cw_mirror mirror vss 5f   $ wire-load estimate
-Cw_tail tail vss 5f   $ wire-load estimate
-Cw_az az_on vss 3f   $ wire-load estimate
 .ends

@@ -1,0 +1,115 @@
+siecol latch decision with its inputs 100 mV below vaz
+
+.include pixel.inc
+
+.param threshold=0 spread=1
+
+* SUPPLY, REFERENCE AND PIXEL
+vdd vdd 0 {vdd}
+iref vdd iref 1u
+rref vdd iref 100meg
+vfd fd 0 {vdd-0.1}
+xpixel vdd fd col pixel
+vramp ramp 0 0.9
+vaz az 0 {vdd}
+
+* CORE
+* Held in auto-zero, only for the vaz of this corner.
+xcore vdd 0 iref col ramp az vaz vout core
+
+* LATCH INPUTS
+* Both inputs sit 100 mV below vaz. inn comes through the preamplifier's output resistance and node
+* capacitance. 0.5 mV at the channel input reaches the pins as 7.2 mV at the least gain of the
+* preamp_gain row (0.5 mV x 0.48 attenuation x 30). drive > 0 reads crossed (inn below inp).
+blow low 0 v = v(vaz) - 0.1
+binn out 0 v = v(low) - v(drive)
+rout out inn 354k
+cout inn 0 50f
+
+* CLOCK, ENABLE AND DRIVE
+* Rising edges R(k) at 20k ns, falling edges at 20k + 10 ns. The latch runs at 72 mV not crossed until
+* 810 ns, decides once at R66 with 7.2 mV crossed, runs at 72 mV crossed from 1350 to 1490 ns, and decides
+* once at R100 with 7.2 mV not crossed. The latch's inputs settle with about 70 ns, so each timed level
+* gets 500 ns, and the latch is disabled meanwhile, so that each timed decision starts from the opposite one.
+vdrive drive 0 PWL(0 {threshold-spread*72m} 810n {threshold-spread*72m}
++ 811n {threshold+spread*7.2m} 1340n {threshold+spread*7.2m} 1341n {threshold+spread*72m}
++ 1490n {threshold+spread*72m} 1491n {threshold-spread*7.2m})
+vclk clk_src 0 PULSE(0 {vdd} 0 0.1n 0.1n 9.9n 20n)
+rclk clk_src clk 1k
+ven en_src 0 PWL(0 0 650n 0 650.2n {vdd} 810n {vdd} 810.2n 0 1310n 0 1310.2n {vdd} 1330n {vdd} 1330.2n 0
++ 1350n 0 1350.2n {vdd} 1490n {vdd} 1490.2n 0 1990n 0 1990.2n {vdd} 2010n {vdd} 2010.2n 0)
+ren en_src en 1k
+
+xlatch vdd 0 low inn clk en dec latch
+cdec dec 0 5f
+
+.tran 0.1n 2100n 0 2n
+
+.control
+save v(dec) v(vdd) v(vaz) v(low)
+
+* THRESHOLD SEARCH
+* Bisection on the pin difference at which the decision of R40 turns to crossed, 15 uV resolution.
+let low_bound = -30m
+let high_bound = 30m
+repeat 12
+  let middle = (low_bound + high_bound)/2
+  alterparam threshold = $&middle
+  alterparam spread = 0
+  reset
+  tran 0.1n 820n 0 2n
+  let supply = v(vdd)[0]
+  meas tran decision find v(dec) at=815n
+  if decision > supply/2
+    let high_bound = middle
+  else
+    let low_bound = middle
+  end
+end
+let pin_threshold_mv = 1000*(low_bound + high_bound)/2
+meas tran vaz_v find v(vaz) at=800n
+meas tran level_v find v(low) at=800n
+print pin_threshold_mv vaz_v level_v
+
+* TIMED DECISIONS
+let level = (low_bound + high_bound)/2
+alterparam threshold = $&level
+alterparam spread = 1
+reset
+tran 0.1n 2100n 0 2n
+let supply = v(vdd)[0]
+let wrong = 0
+meas tran before_rise find v(dec) at=1305n
+meas tran after_rise find v(dec) at=1330n
+meas tran before_fall find v(dec) at=1985n
+meas tran after_fall find v(dec) at=2010n
+if before_rise > supply/2
+  let wrong = wrong + 1
+end
+if after_rise < supply/2
+  let wrong = wrong + 1
+end
+if before_fall < supply/2
+  let wrong = wrong + 1
+end
+if after_fall > supply/2
+  let wrong = wrong + 1
+end
+
+* Edge to dec settled within 10% of the rail. One not settled by the next edge reads a whole clock.
+let settled_high = (v(dec) gt 0.9*supply) * (time gt 1320.05n)
+let settled_low = (v(dec) lt 0.1*supply) * (time gt 2000.05n)
+let rise = vecmin(time*settled_high + 1*(1 - settled_high))
+let fall = vecmin(time*settled_low + 1*(1 - settled_low))
+let resolve_ns = 1e9*(rise - 1320.05n)
+if resolve_ns > 20
+  let resolve_ns = 20
+end
+print resolve_ns
+let resolve_ns = 1e9*(fall - 2000.05n)
+if resolve_ns > 20
+  let resolve_ns = 20
+end
+print resolve_ns
+print wrong
+.endc
