@@ -1,9 +1,11 @@
 PYTHON ?= python3
 BUILD := build
+VENV := $(BUILD)/venv
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl gmid decks test slope kickback crossings clean
+.PHONY: all rtl gmid layout decks venv test channel slope kickback crossings passives mismatch reltol plots clean
 
-all: rtl
+all: rtl layout
 
 # SEQUENCER
 rtl: $(BUILD)/seq.vvp
@@ -11,6 +13,15 @@ rtl: $(BUILD)/seq.vvp
 $(BUILD)/seq.vvp: rtl/seq.sv
 	@mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ rtl/seq.sv
+
+# CORE LAYOUT
+# Magic writes build/layout/core.gds; run from build/layout so that its cell files stay there.
+layout: $(BUILD)/layout/core.gds
+
+$(BUILD)/layout/core.gds: layout/core.tcl
+	@mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && $(MAGIC) $(CURDIR)/layout/core.tcl > core.log 2>&1 || { tail -20 core.log; exit 1; }
+	@test -s $@
 
 # SIZING
 gmid:
@@ -21,24 +32,51 @@ decks:
 	$(PYTHON) benches/make_channel.py
 	$(PYTHON) benches/make_channel.py --step-mv 0.0625 --out benches/channel_fine.sp
 
-test:
-	$(PYTHON) -m pytest -q tests
+# TESTS
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
+test: venv
+	$(VENV)/bin/python -m pytest -q tests
+
+# CHANNEL AT TYPICAL
+SIM := signoff sim signoff/siecol.toml
+
+channel: rtl layout
+	$(SIM) channel --corner tt
 
 # RECORDED RUNS
 # Longer than CI allows, or outside the locked corners. Their results go into doc/notes.md.
-SIM := signoff sim signoff/siecol.toml
-
-slope: rtl
+slope: rtl layout
 	$(SIM) channel channel_fine --corner tt
 
-kickback: rtl
+kickback: rtl layout
 	$(SIM) kickback --corner tt,ss_cold,ff_hot
 
-crossings: rtl
+crossings: rtl layout
 	$(SIM) preamp sink startup azloop overdrive --corner ss_cold --at temp=85
 	$(SIM) preamp sink startup azloop overdrive --corner ff_hot --at vdd=1.62
 	$(SIM) preamp sink startup azloop overdrive --corner ff_hot --at temp=-20
 	$(SIM) channel --corner ff_hot --at vdd=1.62
+
+passives: rtl layout
+	signoff sim runs/crossings.toml sink preamp azloop startup overdrive --corner ss_passives_low,ff_passives_high
+	signoff sim runs/crossings.toml sink_devices preamp_devices --corner ss_passives_low,ff_passives_high --schematic --out build/signoff/crossings_devices
+
+mismatch: rtl layout
+	signoff sim runs/mismatch.toml channel --corner tt,ss_cold,ff_hot
+
+reltol: rtl layout
+	signoff sim runs/reltol.toml channel --corner tt
+
+# PLOTS
+plots: venv layout
+	$(VENV)/bin/python doc/plot_sink.py
+	$(PYTHON_EXE) doc/plot_core.py $(BUILD)/layout/core.gds doc/core.png --width 600
 
 clean:
 	rm -rf $(BUILD)
