@@ -3,8 +3,9 @@ Design review of the channel plan
 
 The plan was reviewed for headroom, range, stability and start-up at the worst corner, for the
 sequencer's cases and for the CPU time of the runs. A second reading of the plan added two cases on the
-sequencer (S1 and S2). Each row gives the failing case, its severity, the fix and the test or run that
-covers it. Results are those of the runs named in doc/notes.md.
+sequencer (S1 and S2). A review of the first landing's netlists and benches, with a waveform run of the
+channel at ss_cold, added R1 to R6. Each row gives the failing case, its severity, the fix and the test or
+run that covers it. Results are those of the runs named in doc/notes.md.
 
 .. list-table::
    :header-rows: 1
@@ -21,13 +22,14 @@ covers it. Results are those of the runs named in doc/notes.md.
      - high
      - g2 is auto-zeroed to vout only. g1 is sampled from vaz, an lvt diode over a res_high_po drop.
        The switches are nfet_01v8_lvt. The mirror load runs in weak inversion (VSG 1.14 V at ss_cold).
-     - preamp bench: tail Vds - Vdsat and tail current at every corner, and at 1.62 V at ff and 85 C;
-       preamp_gain and function at ss_cold
+     - preamp_devices (schematic): tail Vds - Vdsat and tail current at every corner and at the
+       crossings; preamp_gain and function at ss_cold on the extracted core
    * - 2
      - The StrongARM's input common mode sat near a minimum-length lvt threshold at -20 C.
      - high
      - Input common mode is vaz. The input pair is nfet_01v8_lvt with L of at least 0.5 um.
-     - overdrive bench at every corner (the 100 mV low input run is not built yet)
+     - overdrive bench at every corner; rows overdrive_low_time and overdrive_low_correct run the latch
+       with its inputs 100 mV below vaz at every corner
    * - 3
      - Kickback on vout (about 400 kOhm) is still there at the next edge, 0.2 to 0.8 mV at the input.
      - high
@@ -64,7 +66,7 @@ covers it. Results are those of the runs named in doc/notes.md.
      - A fault planted in the schematic of a drawn core changes nothing that is simulated.
      - medium
      - A fault in the drawn core patches the schematic and the layout script together.
-     - faults check after layout; not built yet
+     - fault same_size_diode patches cells/core.spice and layout/core.tcl together
    * - 9
      - A transmission gate leaks into g2 while vout sits at VDD through a long conversion at ff_hot.
      - medium
@@ -76,12 +78,12 @@ covers it. Results are those of the runs named in doc/notes.md.
        saturation.
      - medium
      - Unit devices at an overdrive near 0.18 V on L = 8 um; cascodes at twice the unit's W/L.
-     - sink bench prints the bottom devices' Vds - Vdsat and Rout at 1.0 V at every corner
+     - sink_devices (schematic) prints the bottom devices' Vds - Vdsat; rows sink_knee and sink_rout
    * - 11
      - The CPU total of the runs came to about 50 minutes on two cores.
      - low
      - Power comes from the channel bench, the offset bench is short, faults aim at short benches.
-     - one whole signoff run on two cores in CI: 755 s, CI in all 797 s (doc/notes.md)
+     - CI on two cores, recorded in doc/notes.md
    * - S1
      - After power-up with az low, C_hold is empty and the vaz leg cannot charge it within the first
        auto-zero, so the first conversion's reference is low.
@@ -94,3 +96,56 @@ covers it. Results are those of the runs named in doc/notes.md.
      - seq ends each conversion after RAMP_CYCLES clocks from the step: the lock disarms, cmp_en
        falls and az returns. An over-range pixel ends with trip low.
      - logic bench sequence (not built yet, on the pending list)
+   * - R1
+     - With the cascode bias diode at the unit's size (w=2 l=8) the sink still holds sink_flat (0.88,
+       0.99, 0.81 % at tt, ss_cold, ff_hot), because the reference leg starves in step with the sink.
+       What the slip costs is swing and output resistance (knee 0.45, 0.49, 0.42 V; Rout 31, 28,
+       35 MOhm), so the planned fault could not fail its row.
+     - medium
+     - Rows sink_knee (at most 0.4 V) and sink_rout (at least 200 MOhm at 1.0 V) in
+       signoff/siecol.toml, each with its reason. The fault same_size_diode is aimed at sink_rout.
+       sink_flat stays the locked row.
+     - sink bench on the extracted core at every corner; fault same_size_diode caught by sink_rout
+   * - R2
+     - The sink, preamp and startup benches read @m...[vds], [vdsat] and [id] of named instances,
+       which extraction renumbers.
+     - high
+     - Every figure that a row reads comes from node voltages and port currents: the sink current
+       from i(vcol), start-up from the column current through a series source and from the core's
+       own supply current, the preamp bench from labelled nets. Device figures moved to
+       sink_devices, preamp_devices and noise_devices, which no row reads and which run with
+       --schematic. The compare-mode noise term, which summed devices by name, now comes from
+       g2 - g1 (see R4).
+     - every row of signoff/siecol.toml runs on the extracted core
+   * - R3
+     - Under a layout fault only nets labelled in the top cell can be probed.
+     - medium
+     - g1, g2, vout, vaz, vbn, vcn, mid and tail are labelled on metal in the core's top cell, and
+       the benches probe them as v(xcore.g1) or v(xchannel.xcore.g2).
+     - LVS of signoff/core.toml; the channel, noise, azloop, preamp and sink benches on the
+       extracted core; fault ramp_beside_g1 reads the trip through them
+   * - R4
+     - The noise row was 236 of 250 uV at ff_hot, and extraction adds capacitance on g1, g2 and vout.
+     - medium
+     - The compare term now reads the density of g2 - g1 near 1 MHz with the vaz pin grounded
+       through 1 F, divided by the tracking T/(1 + T) that the same bench measures. At tt on the
+       schematic it reads 17.6 nV/rtHz, against 16.5 nV from the old device sum, which carried the
+       factor T/(1 + T) = 0.95 without dividing it out. The bench says that the
+       term leaves out the latch input sections' filtering, so it is conservative. Extracted, the
+       row is met at every corner, so the circuit was not changed.
+     - noise bench: 212, 183, 246 uV on the schematic and 206, 177, 240 uV with the extracted core
+   * - R5
+     - The trip figures carry the simulator's tolerance on v(col), about 0.09 mV at ss_cold, and
+       model_trip (0.5 mV) will compare two such figures.
+     - low
+     - The channel was run once at tt with reltol 1e-5 (make reltol) and the move of each trip
+       figure recorded.
+     - make reltol, doc/notes.md
+   * - R6
+     - A ramp wire beside g1 needs about 20 fF to move the 200 mV conversion past the 2 mV row at
+       ff_hot.
+     - medium
+     - The planted slip is a metal5 ramp strap, 10 um wide, along the hold array over the g1
+       bridges. Extraction gives 49 fF from ramp to g1 and LVS still matches.
+     - fault ramp_beside_g1 caught by trip (4.26 mV at ff_hot)
+

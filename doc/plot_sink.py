@@ -32,7 +32,7 @@ def main():
     axis.axvline(0.5, color="grey", linestyle=":", linewidth=1)
     axis.set_xlabel("column voltage (V)")
     axis.set_ylabel("sink current (uA)")
-    axis.set_title("column sink, schematic, signoff sink bench", fontsize=9)
+    axis.set_title("column sink, extracted core, signoff sink bench", fontsize=9)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()

@@ -25,74 +25,87 @@ current mirror: a complete practical guide from principle to PCB test", section 
 
 | block | file | contents |
 |---|---|---|
-| bias | cells/bias.spice | cascoded 1 uA reference leg, PMOS mirror, quarter-size vcn diode, vaz leg (lvt diode over res_high_po) |
-| sink | cells/sink.spice | two unit bottom devices under two cascodes, 2 uA |
-| preamp | cells/preamp.spice | lvt pair, PMOS mirror, 20-unit tail (20 uA), NMOS auto-zero switches with dummies, MIM C_pix, C_ramp and C_hold |
+| core | cells/core.spice | bias generator (cascoded 1 uA reference leg, PMOS mirror, quarter-size vcn diode, vaz leg of an lvt diode over res_high_po), sink (two unit bottom devices under two cascodes, 2 uA) and preamplifier (lvt pair, PMOS mirror, 20-unit tail, NMOS auto-zero switches with dummies, MIM C_pix, C_ramp and C_hold), as one subcircuit |
 | latch | cells/latch.spice | input RC sections, clock gating behind an enable latch, StrongARM, SR latch |
-| channel | cells/channel.spice | the four blocks of one column, as the benches include them |
+| channel | cells/channel.spice | core and latch of one column, as the benches include them |
 | seq | rtl/seq.sv | auto-zero, settle, lock and end of ramp, clocked on the falling edge |
+| core layout | layout/core.tcl | Magic script: the kit's device generators and explicit wires; writes build/layout/core.gds |
+
+The core is drawn (doc/core.png): the MIM units in one array with C_pix and C_ramp in the upper rows
+and C_hold mirrored below them, the vaz units between the two groups, the auto-zero switches and their
+dummies in one guard ring beside the array, the lvt pair as ABBA ABBA fingers with dummies in a guard
+ring, the PMOS load interleaved the same way, and every w=2 l=8 unit (tail, sink bottoms, reference and
+copy) in one array with dummies, the vcn diode beside it.
+
+![core layout](doc/core.png)
 
 ## Results
 
-All figures come from `signoff run signoff/siecol.toml`, run by CI on a clean clone, on the schematic (the blocks' SPICE with
-junction areas and estimated wire loads; nothing is drawn yet), at tt (1.8 V, 27 C), ss_cold (1.62 V,
--20 C, passives high) and ff_hot (1.98 V, 85 C, passives low). The noise figure is an estimate from
-.noise. Rows not met or not built yet are listed in signoff/pending.
+CI runs `signoff run` on both configurations on a clean clone. The core (signoff/core.toml) passes
+DRC with zero errors, matches in LVS, and holds sink_flat at every corner on its extracted netlist. In
+signoff/siecol.toml every bench runs with the extracted core (capacitance only) and the latch as its
+schematic with junction areas and estimated wire loads, since the latch is not drawn. Corners are tt
+(1.8 V, 27 C), ss_cold (1.62 V, -20 C, passives high) and ff_hot (1.98 V, 85 C, passives low). The noise
+figure is an estimate from .noise. Rows not met or not built yet are listed in signoff/pending.
 
-| row | limit | tt | ss_cold | ff_hot | status |
+| row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| function_tt: conversions in error | 0 | 0 | | | met |
-| function: conversions in error | 0 | 0 | 0 | 0 | met |
-| trip_tt: trip error (-2 mV, dark, 200 mV) | +/-1 mV | 0.16, 0.26, 0.21 mV | | | met |
-| trip: trip error (-2 mV, dark, 200 mV) | +/-2 mV | 0.16, 0.26, 0.21 mV | -0.21, 0.00, 0.01 mV | 0.56, 0.54, 0.70 mV | met |
-| sink_flat: current change, 0.5 V to VDD - 0.4 V | 1 % | 0.056 % | 0.042 % | 0.083 % | met on the schematic; the extracted core is pending |
-| offset: mean -/+ 3 sigma, 30 samples | +/-3 mV | -0.42, 0.72 mV | -0.66, 0.36 mV | -0.15, 1.12 mV | met |
+| function_tt, function: conversions in error | 0 | 0 | 0 | 0 | extracted core |
+| trip_tt, trip: trip error (-2 mV, dark, 200 mV) | +/-1 mV at tt, +/-2 mV | -0.09, 0.02, 0.00 mV | -0.21, -0.23, -0.20 mV | 0.31, 0.31, 0.51 mV | extracted core |
+| sink_flat: current change, 0.5 V to VDD - 0.4 V | 1 % | 0.056 % | 0.042 % | 0.083 % | extracted core |
+| sink_knee: 1 % below the 1.0 V current | 0.4 V | 0.28 V | 0.25 V | 0.315 V | extracted core |
+| sink_rout: output resistance at 1.0 V | 200 MOhm | 580 MOhm | 732 MOhm | 436 MOhm | extracted core |
+| offset: mean -/+ 3 sigma, 30 samples | +/-3 mV | -0.54, 0.74 mV | -0.60, 0.58 mV | -0.37, 0.97 mV | extracted core |
 | offset_stretch | +/-1.5 mV | | | | met (stretch) |
-| noise: input-referred CDS noise | 250 uV | 203 uV | 196 uV | 236 uV | met |
-| noise_stretch | 180 uV | | | | missed (stretch) |
-| overdrive_time: 0.5 mV, both signs | 10 ns | 0.92 ns | 1.33 ns | 0.75 ns | met |
-| overdrive_correct: wrong decisions | 0 | 0 | 0 | 0 | met |
-| az_phase_margin | 60 deg | 94 deg | 89 deg | 94 deg | met |
-| startup: settled within 1 % | 20 us | 4.2 us | 4.5 us | 4.0 us | met |
-| preamp_gain | 30 | 52.8 | 53.9 | 49.3 | met |
-| power | 120 uW | 68.2 uW | | | met |
+| noise: input-referred CDS noise | 250 uV | 206 uV | 177 uV | 240 uV | extracted core |
+| noise_stretch | 180 uV | | | | missed at tt and ff_hot (stretch) |
+| overdrive_time: 0.5 mV, both signs | 10 ns | 0.92 ns | 1.33 ns | 0.75 ns | extracted core |
+| overdrive_correct: wrong decisions | 0 | 0 | 0 | 0 | extracted core |
+| overdrive_low_time: latch inputs 100 mV below vaz | 10 ns | 1.08 ns | 1.45 ns | 0.92 ns | extracted core |
+| overdrive_low_correct | 0 | 0 | 0 | 0 | extracted core |
+| az_phase_margin | 60 deg | 94 deg | 88 deg | 94 deg | extracted core |
+| startup: settled within 1 % | 20 us | 4.4 us | 4.8 us | 4.7 us | extracted core |
+| preamp_gain | 30 | 56.1 | 56.7 | 53.0 | extracted core |
+| power | 120 uW | 68.1 uW | | | extracted core |
 | model_trip | 0.5 mV | | | | pending: the model is not built yet |
 | logic_bench, logic_reset | 0 | | | | pending: the logic bench is not built yet |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | | | | pending: the flow is not built yet |
 
-The sink holds its current to 1 % down to a column voltage of 0.25 V (ss_cold) to 0.32 V (ff_hot).
+"Extracted core" means the core's extracted netlist with the latch's schematic in the same deck. The
+sink rows simulate the core alone. The core is 25,519 um2 and carries 1,064 fF of wiring capacitance
+(figures core.area_um2 and core.wiring_fF of `signoff run signoff/core.toml`). The sink_knee,
+sink_rout and overdrive_low rows are the project's own, in signoff/siecol.toml.
 
 ![sink current against column voltage](doc/sink.png)
 
 ## Set-up
 
-The project needs ngspice, Icarus Verilog, Python 3 with numpy, matplotlib and pytest
-(`requirements.txt`), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this
-machine. Only a run whose last line reads SIGNOFF PASS is signed off.
+The project needs ngspice, Icarus Verilog, Magic, Netgen, KLayout, Python 3 (numpy, matplotlib and
+pytest from `requirements.txt`), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command
+of this machine. Only a run whose last line reads SIGNOFF PASS is signed off.
 
-Run the channel at typical (three conversions with seq in the loop):
+Two commands on a fresh clone:
 
-    make rtl && signoff sim signoff/siecol.toml channel --corner tt
+    make test       # makes build/venv from requirements.txt and runs the tests
+    make channel    # builds seq and the core layout, runs the channel at typical (three conversions)
 
-Pass the tests:
-
-    make test
-
-CI (`.ci/run`) builds the RTL and the gm/ID tables, prints signoff/pending, runs `signoff run` on each
-configuration in signoff/ and then the tests.
+CI (`.ci/run`) installs what it can, builds the RTL, the gm/ID tables and the core layout, prints
+signoff/pending, runs `signoff run` on each configuration in signoff/ and then the tests.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| cells/ | one subcircuit per block, and the channel |
+| cells/ | core and latch subcircuits, and the channel |
+| layout/ | core.tcl, the Magic script of the core |
 | rtl/ | seq.sv |
 | benches/ | one ngspice deck per bench, the testbench pixel, the d_cosim wrapper of seq, and the generator of the channel decks |
 | sizing/ | gm/ID table extraction (`make gmid`) |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | pytest tests |
-| doc/ | design review table, design notes, gm/ID plot |
+| signoff/ | the two configurations, the locked limits and the pending list |
+| runs/ | configurations of recorded runs outside CI (`make passives`, `make mismatch`, `make reltol`) |
+| tests/ | pytest tests, and the planted faults in tests/faults |
+| doc/ | design review table, design notes, plots |
 
 doc/gmid.png is written by `make gmid` (copied from build/gmid), doc/sink.png by doc/plot_sink.py from
-the sink bench's sweeps of a sign-off run, and benches/channel.sp and
-benches/channel_fine.sp are written by `make decks`.
+the sink bench's sweeps of a sign-off run, doc/core.png by doc/plot_core.py from build/layout/core.gds
+(`make plots`), and benches/channel.sp and benches/channel_fine.sp by `make decks`.

@@ -83,8 +83,36 @@ come from schematic runs of the named bench through `signoff sim` unless the ent
   The testbench's resistors are noiseless, and in the noise bench the pixel is its output resistance,
   so only the channel's devices count.
 
+## Benches on the extracted core
+- The compare-mode noise term summed the pair's and the mirror's contributions by instance name, which
+  extraction renumbers. Read from the nodes instead, as the density of g2 - g1 near 1 MHz, it gave 220 uV
+  in all at tt against 203 uV. Cause: the bias line's noise on vaz (XMC0, XMP0, XMR1, 10 nV/rtHz) moves g1,
+  and at 1 MHz the loop gain is only about 17, so part of it stays in g2 - g1. In compare mode g1 is held
+  and that noise never reaches the amplifier. Fix: the noise bench grounds the vaz pin through 1 F for
+  that analysis and divides by the tracking g2/g1 = T/(1 + T) read in the same bench. The old sum had
+  carried that factor (0.95 at tt), so the amplifier now reads about 6 % higher: 212, 183, 246 uV on
+  the schematic, 206, 177, 240 uV with the extracted core.
+- Start-up read from the column current first gave 40 us. Cause: with trapezoidal steps the capacitive
+  share of the current at the col pin rang between 2.00 and 2.04 uA at every step. Fix: the start-up
+  bench integrates with Gear; 4.4 us at tt, as the device currents gave before.
+- The first overdrive run with the latch inputs 100 mV below vaz made two wrong decisions at ss_cold
+  and one at tt. Cause: the bench's inputs had not settled. The latch's inputs settle with about 70 ns
+  (the 76 fF sections plus the input and compensation gates), and 150 ns after a 79 mV step 2 to 6 mV
+  of it were left against the 7.2 mV overdrive. Fix: each timed level now gets 500 ns; no wrong decision
+  at any corner, 1.38 to 1.45 ns at ss_cold.
+
+## Drawn core
+- The first assembly of the three parts failed LVS with a device that reaches its net only through the
+  substrate. Cause: the vss riser on the right had no via1 at its foot, so the array and the pair met
+  the labelled vss strip only through the substrate, which Magic's extraction takes as a connection.
+  Fix: the via.
+- The first ramp strap drawn for the planted layout fault, a 42 by 80 um metal5 plate over the hold
+  array, gave 178 fF to g1 in `signoff extract`, far more than a slip needs. The fault is now a 10 um
+  strap over the g1 bridges between the hold rows: 49 fF.
+
 ## Recorded runs
-All on the schematic, through `signoff sim` unless said otherwise.
+Through `signoff sim` unless said otherwise. The runs above the line of the extracted core were made on
+the schematic, before the core was drawn; the others use the extracted core with the latch's schematic.
 
 | run | command | result |
 |---|---|---|
@@ -96,6 +124,9 @@ All on the schematic, through `signoff sim` unless said otherwise.
 | crossing, ff, 1.62 V, 85 C | `make crossings` | preamp gain 47.5, tail margin 38 mV, tail 20.2 uA; sink 0.087 %, margin 35 mV; start-up 4.0 us; phase margin 94 deg; overdrive 0.88 ns, no wrong decision |
 | crossing, ff, 1.98 V, -20 C | `make crossings` | preamp gain 52.6, tail margin 74 mV, tail 20.5 uA; sink 0.078 %, margin 42 mV; start-up 3.8 us; phase margin 94 deg; overdrive 0.63 ns, no wrong decision |
 | channel, ff, 1.62 V, 85 C (finding 9) | `make crossings` | no error; trip errors 0.13, 0.26, 0.41 mV; drift of g2 - g1 from release to trip 0.32, 0.38, 0.37 mV (200 mV conversion last) |
-
-Not run: the crossing with passives against transistors (no corner of the lock sets it), and the
-overdrive run with the latch input level 100 mV low. Both are on the pending list.
+| **extracted core from here on** | | |
+| core configuration | `signoff run signoff/core.toml -j 3` | SIGNOFF PASS: DRC zero errors, LVS match, sink_flat 0.056, 0.042, 0.083 %; core 25,519 um2, wiring 1,064 fF; 9 s |
+| whole sign-off, 8 cores | `signoff run signoff/siecol.toml -j 8` | SIGNOFF OPEN, every row met but the six model, logic and flow rows, both faults caught (sink_rout 27.6 MOhm at ss_cold, trip 4.26 mV at ff_hot); 10.6 min, 44 CPU min |
+| passives against transistors | `make passives` | ss, 1.62 V, -20 C, passives low: sink 0.042 %, knee 0.25 V, Rout 732 MOhm, bottom margin 71 mV; gain 56.5, time constant 22.7 ns, vaz 0.80 V, tail margin 56 mV; phase margin 91 deg; start-up 4.6 us; overdrive 1.27 to 1.35 ns, no wrong decision. ff, 1.98 V, 85 C, passives high: sink 0.083 %, knee 0.315 V, Rout 436 MOhm, bottom margin 38 mV; gain 53.7, time constant 28.3 ns, vaz 0.79 V, tail margin 99 mV; phase margin 94 deg; start-up 4.8 us; overdrive 0.68 to 0.72 ns, no wrong decision. Margins from the schematic (--schematic). |
+| channel with mismatch | `make mismatch` | 8 fixed-seed samples at each corner, 72 conversions: no function error. Trip errors over the samples (-2 mV, dark, 200 mV): tt -0.13 to 0.34, 0.02 to 0.27, 0.08 to 0.34 mV; ss_cold -0.24 to 0.15, -0.24 to 0.02, -0.20 to 0.20 mV; ff_hot 0.21 to 0.49, 0.06 to 0.55, 0.27 to 0.68 mV. Sample sigma of each conversion 0.08 to 0.18 mV. 24 min on 8 cores, 146 CPU min |
+| reltol (R5) | `make reltol` | channel at tt with reltol 1e-5: trip errors -0.0913, 0.0242, 0.0042 mV against -0.0912, 0.0244, 0.0043 mV at 1e-4, so each moves by at most 0.2 uV; 11.9 min |
