@@ -41,7 +41,8 @@ copy) in one array with dummies, the vcn diode beside it.
 
 ## Results
 
-CI runs `signoff run` on both configurations on a clean clone. The core (signoff/core.toml) passes
+The figures are those of `signoff run` on both configurations in a CI run on a clean clone (doc/notes.md,
+recorded runs). The core (signoff/core.toml) passes
 DRC with zero errors, matches in LVS, and holds sink_flat at every corner on its extracted netlist. In
 signoff/siecol.toml every bench runs with the extracted core (capacitance only) and the latch as its
 schematic with junction areas and estimated wire loads, since the latch is not drawn. Corners are tt

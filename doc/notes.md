@@ -127,6 +127,8 @@ the schematic, before the core was drawn; the others use the extracted core with
 | **extracted core from here on** | | |
 | core configuration | `signoff run signoff/core.toml -j 3` | SIGNOFF PASS: DRC zero errors, LVS match, sink_flat 0.056, 0.042, 0.083 %; core 25,519 um2, wiring 1,064 fF; 9 s |
 | whole sign-off, 8 cores | `signoff run signoff/siecol.toml -j 8` | SIGNOFF OPEN, every row met but the six model, logic and flow rows, both faults caught (sink_rout 27.6 MOhm at ss_cold, trip 4.26 mV at ff_hot); 10.6 min, 44 CPU min |
+| CI on two cores | `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone | passed: SIGNOFF PASS on signoff/core.toml, SIGNOFF OPEN on signoff/siecol.toml with only the six pending rows failing, both faults caught, 34 tests passed; the figures equal those of the 8-core run above. 38.1 min in all, of which the spec check took 17.8 min and the faults 19.2 min (the ramp fault reruns the channel at three corners) |
 | passives against transistors | `make passives` | ss, 1.62 V, -20 C, passives low: sink 0.042 %, knee 0.25 V, Rout 732 MOhm, bottom margin 71 mV; gain 56.5, time constant 22.7 ns, vaz 0.80 V, tail margin 56 mV; phase margin 91 deg; start-up 4.6 us; overdrive 1.27 to 1.35 ns, no wrong decision. ff, 1.98 V, 85 C, passives high: sink 0.083 %, knee 0.315 V, Rout 436 MOhm, bottom margin 38 mV; gain 53.7, time constant 28.3 ns, vaz 0.79 V, tail margin 99 mV; phase margin 94 deg; start-up 4.8 us; overdrive 0.68 to 0.72 ns, no wrong decision. Margins from the schematic (--schematic). |
+| overdrive, latch inputs 100 mV below vaz (finding 2) | `signoff sim signoff/siecol.toml overdrive_low --corner tt,ss_cold,ff_hot` | inputs at 0.69, 0.76, 0.62 V (vaz 0.79, 0.86, 0.72 V), 7.2 mV at the pins: 1.03 to 1.08 ns (tt), 1.38 to 1.45 ns (ss_cold), 0.89 to 0.92 ns (ff_hot), no wrong decision. Kept as rows overdrive_low_time and overdrive_low_correct, which CI runs |
 | channel with mismatch | `make mismatch` | 8 fixed-seed samples at each corner, 72 conversions: no function error. Trip errors over the samples (-2 mV, dark, 200 mV): tt -0.13 to 0.34, 0.02 to 0.27, 0.08 to 0.34 mV; ss_cold -0.24 to 0.15, -0.24 to 0.02, -0.20 to 0.20 mV; ff_hot 0.21 to 0.49, 0.06 to 0.55, 0.27 to 0.68 mV. Sample sigma of each conversion 0.08 to 0.18 mV. 24 min on 8 cores, 146 CPU min |
 | reltol (R5) | `make reltol` | channel at tt with reltol 1e-5: trip errors -0.0913, 0.0242, 0.0042 mV against -0.0912, 0.0244, 0.0043 mV at 1e-4, so each moves by at most 0.2 uV; 11.9 min |
