@@ -3,7 +3,7 @@ BUILD := build
 VENV := $(BUILD)/venv
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl gmid layout decks venv test channel slope kickback crossings passives mismatch reltol plots clean
+.PHONY: all rtl gmid layout decks venv test channel slope kickback crossings passives mismatch reltol fpn histogram plots clean
 
 all: rtl layout
 
@@ -73,9 +73,20 @@ mismatch: rtl layout
 reltol: rtl layout
 	signoff sim runs/reltol.toml channel --corner tt
 
+# MODEL RECORDS
+# Read the figures of the last signoff run of signoff/siecol.toml.
+RUN ?= $(BUILD)/signoff/siecol
+
+fpn: venv
+	$(VENV)/bin/python model/fpn.py --run $(RUN)
+
+histogram: venv
+	$(VENV)/bin/python model/histogram.py --run $(RUN)
+
 # PLOTS
 plots: venv layout
-	$(VENV)/bin/python doc/plot_sink.py
+	$(VENV)/bin/python doc/plot_sink.py --runs $(RUN)/spec/sink
+	$(VENV)/bin/python model/plot_trip.py --run $(RUN)
 	$(PYTHON_EXE) doc/plot_core.py $(BUILD)/layout/core.gds doc/core.png --width 600
 
 clean:

@@ -19,8 +19,9 @@ xcore vdd 0 iref col ramp az vaz vout core
 
 * LATCH INPUTS
 * Both inputs sit 100 mV below vaz. inn comes through the preamplifier's output resistance and node
-* capacitance. 0.5 mV at the channel input reaches the pins as 7.2 mV at the least gain of the
-* preamp_gain row (0.5 mV x 0.48 attenuation x 30). drive > 0 reads crossed (inn below inp).
+* capacitance. 0.5 mV at the channel input reaches the pins as 6.75 mV at the least gain of the
+* preamp_gain row and the least attenuation of the extracted core (0.5 mV x 0.45 x 30). drive > 0
+* reads crossed (inn below inp).
 blow low 0 v = v(vaz) - 0.1
 binn out 0 v = v(low) - v(drive)
 rout out inn 354k
@@ -28,12 +29,12 @@ cout inn 0 50f
 
 * CLOCK, ENABLE AND DRIVE
 * Rising edges R(k) at 20k ns, falling edges at 20k + 10 ns. The latch runs at 72 mV not crossed until
-* 810 ns, decides once at R66 with 7.2 mV crossed, runs at 72 mV crossed from 1350 to 1490 ns, and decides
-* once at R100 with 7.2 mV not crossed. The latch's inputs settle with about 70 ns, so each timed level
+* 810 ns, decides once at R66 with 6.75 mV crossed, runs at 72 mV crossed from 1350 to 1490 ns, and decides
+* once at R100 with 6.75 mV not crossed. The latch's inputs settle with about 70 ns, so each timed level
 * gets 500 ns, and the latch is disabled meanwhile, so that each timed decision starts from the opposite one.
 vdrive drive 0 PWL(0 {threshold-spread*72m} 810n {threshold-spread*72m}
-+ 811n {threshold+spread*7.2m} 1340n {threshold+spread*7.2m} 1341n {threshold+spread*72m}
-+ 1490n {threshold+spread*72m} 1491n {threshold-spread*7.2m})
++ 811n {threshold+spread*6.75m} 1340n {threshold+spread*6.75m} 1341n {threshold+spread*72m}
++ 1490n {threshold+spread*72m} 1491n {threshold-spread*6.75m})
 vclk clk_src 0 PULSE(0 {vdd} 0 0.1n 0.1n 9.9n 20n)
 rclk clk_src clk 1k
 ven en_src 0 PWL(0 0 650n 0 650.2n {vdd} 810n {vdd} 810.2n 0 1310n 0 1310.2n {vdd} 1330n {vdd} 1330.2n 0

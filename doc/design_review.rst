@@ -44,7 +44,8 @@ run that covers it. Results are those of the runs named in doc/notes.md.
      - The latch runs from the start of settling behind an enable latched while clk is low. The lock
        arms two clocks after the step, accepts only not crossed to crossed, and reads an unknown dec
        as not crossed.
-     - channel bench with a -2 mV conversion at every corner; the logic bench is not built yet
+     - channel bench with a -2 mV conversion at every corner; logic bench cases for a pixel crossed
+       before the lock arms, an unknown dec and a glitching dec
    * - 5
      - At tt the lag, one ramp step, one clock of registration and kickback pass 1 mV.
      - medium
@@ -61,7 +62,7 @@ run that covers it. Results are those of the runs named in doc/notes.md.
      - medium
      - The model carries the preamplifier pole, latch RC, kickback, staircase phase and pixel
        impedance.
-     - model_trip; the model is not built yet
+     - model_trip at every corner; the model bench fits each term from its own block runs
    * - 8
      - A fault planted in the schematic of a drawn core changes nothing that is simulated.
      - medium
@@ -95,7 +96,7 @@ run that covers it. Results are those of the runs named in doc/notes.md.
      - medium
      - seq ends each conversion after RAMP_CYCLES clocks from the step: the lock disarms, cmp_en
        falls and az returns. An over-range pixel ends with trip low.
-     - logic bench sequence (not built yet, on the pending list)
+     - logic bench case of an over-range pixel followed by a reset that reads crossed
    * - R1
      - With the cascode bias diode at the unit's size (w=2 l=8) the sink still holds sink_flat (0.88,
        0.99, 0.81 % at tt, ss_cold, ff_hot), because the reference leg starves in step with the sink.

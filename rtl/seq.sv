@@ -61,7 +61,7 @@ module seq #(
                 end
 
                 // decision lock
-                if (count >= LOCK_FIRST && count < RAMP_END && !crossed_last && crossed)
+                if (count >= LOCK_FIRST && count <= RAMP_END && !crossed_last && crossed)
                     trip <= 1'b1;
 
                 // end of ramp

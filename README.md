@@ -47,7 +47,8 @@ DRC with zero errors, matches in LVS, and holds sink_flat at every corner on its
 signoff/siecol.toml every bench runs with the extracted core (capacitance only) and the latch as its
 schematic with junction areas and estimated wire loads, since the latch is not drawn. Corners are tt
 (1.8 V, 27 C), ss_cold (1.62 V, -20 C, passives high) and ff_hot (1.98 V, 85 C, passives low). The noise
-figure is an estimate from .noise. Rows not met or not built yet are listed in signoff/pending.
+figure is an estimate from .noise. Every row is met, and signoff/pending lists nothing. The datasheet,
+doc/datasheet.md, gives pins, operating conditions, the model, the records that the model makes, and area.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
@@ -68,9 +69,11 @@ figure is an estimate from .noise. Rows not met or not built yet are listed in s
 | startup: settled within 1 % | 20 us | 4.4 us | 4.8 us | 4.7 us | extracted core |
 | preamp_gain | 30 | 56.1 | 56.7 | 53.0 | extracted core |
 | power | 120 uW | 68.1 uW | | | extracted core |
-| model_trip | 0.5 mV | | | | pending: the model is not built yet |
-| logic_bench, logic_reset | 0 | | | | pending: the logic bench is not built yet |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | | | | pending: the flow is not built yet |
+| model_trip: model against transistors | 0.5 mV | 0.0003 mV | 0.25 mV | 0.22 mV | model bench, extracted core |
+| model_gain: gain fitted by the model bench | 30 | 56.1 | 57.0 | 52.8 | model bench, extracted core |
+| logic_bench, logic_reset: failed checks, unknown outputs | 0 | 0, 0 | | | Icarus (no corners) |
+| flow_violations | 0 | 0 | | | OpenROAD, sky130hd |
+| flow_setup_slack, flow_hold_slack, slow and fast with 5 % derate | 0 ns | 2.45 ns, 0.25 ns | | | OpenROAD, sky130hd |
 
 "Extracted core" means the core's extracted netlist with the latch's schematic in the same deck. The
 sink rows simulate the core alone. The core is 25,519 um2 and carries 1,064 fF of wiring capacitance
@@ -81,9 +84,10 @@ sink_rout and overdrive_low rows are the project's own, in signoff/siecol.toml.
 
 ## Set-up
 
-The project needs ngspice, Icarus Verilog, Magic, Netgen, KLayout, Python 3 (numpy, matplotlib and
-pytest from `requirements.txt`), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command
-of this machine. Only a run whose last line reads SIGNOFF PASS is signed off.
+The project needs ngspice, Icarus Verilog, Magic, Netgen, KLayout, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 (numpy, matplotlib and pytest from
+`requirements.txt`), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this
+machine. Only a run whose last line reads SIGNOFF PASS is signed off.
 
 Two commands on a fresh clone:
 
@@ -99,14 +103,19 @@ signoff/pending, runs `signoff run` on each configuration in signoff/ and then t
 |---|---|
 | cells/ | core and latch subcircuits, and the channel |
 | layout/ | core.tcl, the Magic script of the core |
-| rtl/ | seq.sv |
+| rtl/ | seq.sv, and in rtl/tb its self-checking testbench, the reset test and the logic bench script |
+| flow/ | the OpenROAD flow script of seq, its configuration and constraints |
+| model/ | the channel model, its command bench, and the noise histogram, fixed-pattern noise and trip plot scripts |
 | benches/ | one ngspice deck per bench, the testbench pixel, the d_cosim wrapper of seq, and the generator of the channel decks |
 | sizing/ | gm/ID table extraction (`make gmid`) |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | runs/ | configurations of recorded runs outside CI (`make passives`, `make mismatch`, `make reltol`) |
 | tests/ | pytest tests, and the planted faults in tests/faults |
-| doc/ | design review table, design notes, plots |
+| doc/ | datasheet, design review table, design notes, plots |
 
 doc/gmid.png is written by `make gmid` (copied from build/gmid), doc/sink.png by doc/plot_sink.py from
 the sink bench's sweeps of a sign-off run, doc/core.png by doc/plot_core.py from build/layout/core.gds
-(`make plots`), and benches/channel.sp and benches/channel_fine.sp by `make decks`.
+(`make plots`), doc/trip.png by model/plot_trip.py (`make plots`), doc/histogram.png and doc/fpn.png
+by `make histogram` and `make fpn`, which read the model bench's parameters and the figures of a sign-off
+run (build/signoff/siecol by default, `RUN=` for another), and benches/channel.sp and
+benches/channel_fine.sp by `make decks`.

@@ -110,6 +110,45 @@ come from schematic runs of the named bench through `signoff sim` unless the ent
   array, gave 178 fF to g1 in `signoff extract`, far more than a slip needs. The fault is now a 10 um
   strap over the g1 bridges between the hold rows: 49 fF.
 
+## Sequencer bench and flow
+- Seen: logic bench, a pixel that crosses at the last decision of the ramp locked nothing, where the
+  bench's reference model expected a trip.
+- Cause: seq compared count < RAMP_END, so the edge that ends the ramp did not read R(LAST - 1), the
+  last decision made on the ramp.
+- Fix: the lock accepts count <= RAMP_END. The channel benches were run again with the fixed RTL.
+- Seen: flow script, OpenSTA crashed in sta::max_fanout_violation_count on the final database.
+- Fix: the count is left out. sky130hd's Liberty sets no fanout limit, so it could find nothing.
+
+## Model
+- Seen: model bench at tt, first cut with the preamplifier as one pole of 25.4 ns (its step response):
+  the model locked one ramp step (0.25 mV) before the transistor conversion, -0.18 against 0.07 mV.
+- Cause: as vout comes down from its high clamp at the conversion's rate, the transistor output runs
+  5 to 6 mV above a single pole driven by the measured g2 - g1, which is about 0.2 mV at the ramp. The
+  step response overshoots by 5 % near 120 ns, so a second linear pole does not explain it, and once the
+  ramp stops the output returns to the static relation within 0.5 mV in about 400 ns (scratch decks
+  built from the model bench's own runs at tt).
+- Fix: the bench runs that approach as a block (core, latch load and pixel, no sequencer), and the model
+  carries the mean excess at the decision instants near the threshold as recovery_mv (4.8 to 6.0 mV).
+  The model now locks on the transistors' step at tt and one step later at ss_cold and ff_hot. Between
+  steps its threshold is within 0.04 mV of the interval that the transistor trip leaves there. With
+  the clock running in the approach run the excess moves by about the kickback residue, which the model
+  already carries, so the run keeps the clock stopped.
+- Seen: the model's trip error against signal at ss_cold rose to 2.5 mV at a 200 mV swing, where the
+  channel bench's 200 mV conversion gives -0.20 mV.
+- Cause: the two attenuations came from steps with vout in different states. The ramp step drove vout
+  from balance to its clamp, and M2's gate-drain charge took 1.4 % off the ramp's attenuation.
+- Fix: a divider run with vout held by the testbench. The two attenuations now agree within 0.03 %
+  (0.49493 and 0.49485 at tt).
+- Seen: fault short_load_model, the model bench stopped with an error at tt and ss_cold, because the
+  transistor conversion locked no single decision at a gain of about 10, so model_gain had no value there.
+- Fix: the bench prints its fitted figures and leaves out only the agreement when either conversion does
+  not lock exactly one decision. Its row then fails as not measured.
+- Seen: the same fault at ff_hot, the approach run never came within 15 mV of vaz, since the ramp
+  climbed from 16 mV below the auto-zero level and the weak preamplifier's threshold lay 25 mV above it.
+- Fix: the approach's step lands 16 mV below the threshold that the preamplifier run predicts. The
+  faulted model bench now prints a gain of 7.4 to 12.7 (`signoff sim` at ss_cold and ff_hot on a patched
+  copy, and at tt 10.0), and the normal figures are unchanged to 0.01 mV of recovery.
+
 ## Recorded runs
 Through `signoff sim` unless said otherwise. The runs above the line of the extracted core were made on
 the schematic, before the core was drawn; the others use the extracted core with the latch's schematic.
@@ -132,3 +171,8 @@ the schematic, before the core was drawn; the others use the extracted core with
 | overdrive, latch inputs 100 mV below vaz (finding 2) | `signoff sim signoff/siecol.toml overdrive_low --corner tt,ss_cold,ff_hot` | inputs at 0.69, 0.76, 0.62 V (vaz 0.79, 0.86, 0.72 V), 7.2 mV at the pins: 1.03 to 1.08 ns (tt), 1.38 to 1.45 ns (ss_cold), 0.89 to 0.92 ns (ff_hot), no wrong decision. Kept as rows overdrive_low_time and overdrive_low_correct, which CI runs |
 | channel with mismatch | `make mismatch` | 8 fixed-seed samples at each corner, 72 conversions: no function error. Trip errors over the samples (-2 mV, dark, 200 mV): tt -0.13 to 0.34, 0.02 to 0.27, 0.08 to 0.34 mV; ss_cold -0.24 to 0.15, -0.24 to 0.02, -0.20 to 0.20 mV; ff_hot 0.21 to 0.49, 0.06 to 0.55, 0.27 to 0.68 mV. Sample sigma of each conversion 0.08 to 0.18 mV. 24 min on 8 cores, 146 CPU min |
 | reltol (R5) | `make reltol` | channel at tt with reltol 1e-5: trip errors -0.0913, 0.0242, 0.0042 mV against -0.0912, 0.0244, 0.0043 mV at 1e-4, so each moves by at most 0.2 uV; 11.9 min |
+| whole sign-off with the model, logic and flow, 6 cores | `signoff run signoff/siecol.toml -j 6` | SIGNOFF FAIL: every row met (24 of 24), model_trip 0.0003, 0.25, 0.22 mV, model_gain 56.1, 57.0, 52.8; fault short_load_model not caught, because the model bench stopped before printing its gain (see Model); spec 400 s, faults 903 s |
+| the same, with the divider run and the bench printing its gain under a fault | `signoff run signoff/siecol.toml -j 6` | SIGNOFF FAIL: every row met, the same figures but the attenuations (0.4949, 0.4948, 0.4953); short_load_model not caught, because at ff_hot the approach run never crossed the threshold (see Model); spec 387 s, faults 931 s. make histogram, make fpn and make plots below read this run |
+| noise histogram | `make histogram` on the run above | model, tt, 100,000 dark conversions: every conversion locked, mean trip error 0.040 mV, sigma 217.6 uV against the noise bench's 206.4 uV (the rest is the ramp's quantisation); 2.7 s |
+| fixed-pattern noise | `make fpn` on the run above | model, tt, 2,000 columns: offset mean 98.7 uV and sigma 214.6 uV from the mismatch run's 3 sigma limits; FPN 214.9 uV at every signal from 0 to 200 mV; the sink's part 0.19 uV at 50 mV and 1.17 uV at 200 mV, and it takes 11.0 uV off a 200 mV swing on average |
+| trip against swing | `make plots` on the run above | model thresholds between steps, 0 to 200 mV swing: tt -0.083 to -0.186 mV, ss_cold -0.218 to -0.259 mV, ff_hot 0.152 to 0.016 mV; the channel bench's ff_hot conversion at a 215 mV swing (0.51 mV) is one step above the model's band |

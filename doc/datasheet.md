@@ -1,0 +1,165 @@
+# siecol datasheet
+
+siecol is the column comparator front end of a SKY130 CMOS image sensor with column-parallel
+single-slope conversion. One column holds a wide-swing cascode sink that loads the pixel's source
+follower with 2 uA, the bias generator of that sink, an auto-zeroed, capacitively coupled
+preamplifier, a StrongARM latch with an SR output latch, and a sequencer. The comparator takes the
+pixel's reset and signal levels through a correlated double sampling against a shared ramp, and the
+sequencer raises trip at the first clock whose decision crosses. A column counter, which is not part of
+this IP, latches its count on trip.
+
+```
+ iref 1 uA -> [bias] --vbn, vcn--> [sink] ---------+--- col <-- pixel source follower
+                |  |                               |
+               vbn vaz                           C_pix 3 pF
+                |  |         ramp ---C_ramp 3 pF---+--- g2 (-)
+                |  |                                         [preamp] --- vout ---+
+                |  +---- switch (az) ---+------------------ g1 (+)                |
+                |                    C_hold 6 pF                      [StrongARM + SR] -- dec --> [seq] --> trip
+               tail                                                      ^      ^                |
+                   vaz --------------------------------------------------+     clk <- cmp_en, az -+
+```
+
+The sink's cascode gate comes from a quarter-size diode at Vth + 2 Vov, so the sink holds its current
+down to a column of about 2 Vov at slow and cold (the reference "Wide-swing cascode current mirror: a
+complete practical guide from principle to PCB test", section 2.3). During auto-zero the preamplifier is
+closed around itself: g2 follows vout and g1 holds vaz on C_hold, so the pair's offset is stored on
+C_pix and C_ramp. After auto-zero the pixel's signal lowers g2 and the ramp's climb brings it back, and
+the latch compares vout with vaz on every rising clock edge.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdd | supply | 1.62 to 1.98 V |
+| vss | ground | |
+| iref | input | 1 uA reference current, drawn from the supply into the pin |
+| col | input | pixel column line; the sink draws 2 uA from it |
+| ramp | input | shared ramp, 0.9 V during auto-zero |
+| clk | input | 50 MHz clock; seq acts on its falling edge, the latch decides on its rising edge |
+| rst_n | input | asynchronous reset of seq, active low |
+| start | input | starts a conversion at the falling edge that samples it high |
+| trip | output | rises half a clock after the decision that locked, low from the next start |
+
+The latch and seq connect through az, cmp_en and dec inside the channel.
+
+## Operating conditions
+
+| quantity | value |
+|---|---|
+| supply | 1.62 to 1.98 V |
+| temperature | -20 to 85 C |
+| clock | 50 MHz, 0.1 ns edges |
+| reference current | 1 uA |
+| column voltage | 0.5 V to VDD - 0.4 V |
+| column line | about 2 pF and 2 kOhm |
+| ramp | 0.9 V during auto-zero, 16 mV down at the ramp step, then 0.25 mV up per clock with 1 ns edges, from a 500 Ohm source |
+
+## Sequence
+
+Edges are the falling edges of clk, counted from the one that samples start.
+
+| edge | event |
+|---|---|
+| 0 | start sampled: az high, latch disabled, trip low |
+| 64 | az falls, the latch is enabled |
+| 128 | ramp step; the pixel's signal must have settled |
+| 131 | first edge that can lock, on the decision of the rising edge after edge 130 |
+| 2240 | end of the ramp: the lock disarms, az rises, the latch is disabled |
+
+A decision locks only on a change from not crossed to crossed, so a pixel that reads crossed before the
+lock arms never trips, and an unknown dec reads as not crossed. An over-range pixel ends its conversion
+with trip low.
+
+## Results
+
+Every figure below comes from `signoff run signoff/siecol.toml` unless the source column says
+otherwise. In that configuration the core is its extracted netlist (drawn in Magic, DRC clean and LVS
+matched in `signoff run signoff/core.toml`) and the latch is its schematic with junction areas and
+estimated wire loads, because the latch is not drawn. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
+-20 C, passives high) and ff_hot (1.98 V, 85 C, passives low). The offset comes from 30 fixed-seed
+mismatch samples at each corner. The noise is an estimate from .noise, since ngspice has no periodic
+noise analysis.
+
+| figure | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| conversions in error (-2 mV, dark, 200 mV) | 0 | 0 | 0 | 0 | whole channel with seq in the loop |
+| trip error (-2 mV, dark, 200 mV) | 1 mV at tt, 2 mV | -0.09, 0.02, 0.00 mV | -0.21, -0.23, -0.20 mV | 0.31, 0.31, 0.51 mV | whole channel |
+| sink current change, 0.5 V to VDD - 0.4 V | 1 % | 0.056 % | 0.042 % | 0.083 % | extracted core alone |
+| sink knee (1 % below the 1.0 V current) | 0.4 V | 0.28 V | 0.25 V | 0.315 V | extracted core alone |
+| sink output resistance at 1.0 V | 200 MOhm | 580 MOhm | 732 MOhm | 436 MOhm | extracted core alone |
+| residual offset, mean -/+ 3 sigma | 3 mV | -0.54, 0.74 mV | -0.60, 0.58 mV | -0.37, 0.97 mV | channel, 30 samples |
+| input-referred CDS noise | 250 uV | 206 uV | 177 uV | 240 uV | .noise estimate |
+| 0.5 mV overdrive, latch edge to settled output | 10 ns | 0.92 ns | 1.33 ns | 0.75 ns | channel |
+| same, latch inputs 100 mV below vaz | 10 ns | 1.08 ns | 1.45 ns | 0.92 ns | channel |
+| wrong decisions at 0.5 mV overdrive | 0 | 0 | 0 | 0 | channel |
+| auto-zero loop phase margin | 60 deg | 94 deg | 88 deg | 94 deg | channel |
+| start-up, currents within 1 % | 20 us | 4.4 us | 4.8 us | 4.7 us | channel |
+| preamplifier gain | 30 | 56.1 | 56.7 | 53.0 | channel |
+| power with the sink | 120 uW | 68.1 uW | | | whole channel |
+| model trip against transistors | 0.5 mV | 0.0003 mV | 0.25 mV | 0.22 mV | model bench |
+| sequencer bench, failed checks | 0 | 0 | | | Icarus, bench logic |
+| unknown outputs after reset | 0 | 0 | | | Icarus, bench logic |
+| flow violations (routing, DRC, antenna) | 0 | 0 | | | OpenROAD, bench flow |
+| setup and hold slack, slow and fast, 5 % derate | 0 ns | 2.45 ns, 0.25 ns | | | OpenROAD, bench flow |
+
+The stretch aims are not all met: the offset is within 1.5 mV at every corner, but the noise is 206 uV
+at tt and 240 uV at ff_hot against 180 uV. The trip error includes the ramp's quantisation, since the
+trip is read at the first step above the ideal level.
+
+![sink current against column voltage](sink.png)
+
+## Model
+
+model/channel.py models one conversion in the time domain. The model bench (`model` in
+signoff/siecol.toml) simulates the blocks at each corner, fits the parameters below, and compares the
+model with a 20 mV transistor conversion of its own. The model's trip error and the transistors' fall on
+the same ramp step at tt and one step apart at ss_cold and ff_hot (doc/notes.md, Model). In the plot of
+trip error against column swing each band spans the model's trip error over one ramp step, and the
+points are the channel bench's conversions. The ff_hot conversion at a 215 mV swing (0.51 mV) lies one
+step above its band.
+
+![trip error against column swing](trip.png)
+
+| parameter | tt | ss_cold | ff_hot | block run |
+|---|---|---|---|---|
+| preamplifier gain (V/V) | 56.1 | 57.0 | 52.8 | preamplifier, latch as load |
+| preamplifier pole (ns) | 25.4 | 24.5 | 25.7 | same |
+| attenuation, ramp and pixel | 0.4949, 0.4949 | 0.4948, 0.4948 | 0.4953, 0.4951 | divider, vout held |
+| vout - vaz after auto-zero (mV) | -6.3 | -10.2 | -0.2 | preamplifier |
+| recovery from the clamp (mV) | 5.5 | 6.0 | 4.8 | approach |
+| latch offset at the pins (mV) | 0.94 | 1.30 | 0.35 | latch alone |
+| latch input lag (ns) | 5.9 | 7.0 | 4.9 | latch alone |
+| kickback residue at the pins (mV) | -0.32 | 0.55 | -1.41 | preamplifier and latch, clock running against gated |
+| column jump per ramp volt | 0.43 | 0.46 | 0.40 | preamplifier |
+| column time constant (ns) | 88.8 | 84.2 | 91.3 | same |
+| pixel output resistance (kOhm) | 29.3 | 26.1 | 32.3 | pixel and sink, .ac |
+| sink output resistance (MOhm) | 580 | 733 | 436 | sink, .dc |
+| column lift while the ramp climbs (mV) | 0.48 | 0.48 | 0.46 | from the two above |
+
+The model predicts what the transistor runs cannot reach. Both results below read the figures of one
+sign-off run and come from the model, not from transistors.
+
+- Noise histogram (`make histogram`): 100,000 dark conversions of one column at tt, with the noise
+  bench's auto-zero and column terms drawn once per conversion and its compare and latch terms at every
+  decision, the compare term correlated from one clock to the next through the preamplifier's pole. The
+  trip codes spread with a sigma of 218 uV, the noise bench's 206 uV with the ramp's quantisation; every
+  conversion locked.
+- Column fixed-pattern noise (`make fpn`): 2,000 columns at tt, each with an offset drawn from the
+  mismatch run (mean 99 uV, sigma 215 uV) and a column level drawn over 0.5 V. The sink's output
+  resistance adds 1.2 uV of column-to-column spread at a 200 mV signal, so the fixed-pattern noise is the
+  offset spread, 215 uV, at every signal level. Mismatch of C_pix against C_ramp is not in the model.
+
+![noise histogram](histogram.png)
+
+![fixed-pattern noise](fpn.png)
+
+## Area
+
+| block | area | source |
+|---|---|---|
+| core: bias, sink and preamplifier | 25,519 um2, 1,064 fF of wiring | extracted layout, `signoff run signoff/core.toml` |
+| latch | at least 832 um2 of device footprint | schematic, `python3 doc/latch_area.py`; not drawn, wells, guard rings and wiring not counted |
+| seq | 1,021 um2 of standard cells (100 cells) | OpenROAD on sky130hd, bench flow of `signoff run signoff/siecol.toml` |
+
+![core layout](core.png)
