@@ -73,8 +73,8 @@ with trip low.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/siecol.toml` unless the source column says
-otherwise. In that configuration the core is its extracted netlist (drawn in Magic, DRC clean and LVS
+Every figure below comes from `signoff run signoff/siecol.toml` in the CI run recorded in doc/notes.md,
+unless the source column says otherwise. In that configuration the core is its extracted netlist (drawn in Magic, DRC clean and LVS
 matched in `signoff run signoff/core.toml`) and the latch is its schematic with junction areas and
 estimated wire loads, because the latch is not drawn. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
 -20 C, passives high) and ff_hot (1.98 V, 85 C, passives low). The offset comes from 30 fixed-seed
@@ -104,8 +104,8 @@ noise analysis.
 | setup and hold slack, slow and fast, 5 % derate | 0 ns | 2.45 ns, 0.25 ns | | | OpenROAD, bench flow |
 
 The stretch aims are not all met: the offset is within 1.5 mV at every corner, but the noise is 206 uV
-at tt and 240 uV at ff_hot against 180 uV. The trip error includes the ramp's quantisation, since the
-trip is read at the first step above the ideal level.
+at tt and 240 uV at ff_hot against 180 uV. The trip error includes up to one ramp step (0.25 mV) of
+quantisation.
 
 ![sink current against column voltage](sink.png)
 
@@ -121,6 +121,8 @@ step above its band.
 
 ![trip error against column swing](trip.png)
 
+The parameters are those that the model bench printed in the CI run.
+
 | parameter | tt | ss_cold | ff_hot | block run |
 |---|---|---|---|---|
 | preamplifier gain (V/V) | 56.1 | 57.0 | 52.8 | preamplifier, latch as load |
@@ -135,7 +137,7 @@ step above its band.
 | column time constant (ns) | 88.8 | 84.2 | 91.3 | same |
 | pixel output resistance (kOhm) | 29.3 | 26.1 | 32.3 | pixel and sink, .ac |
 | sink output resistance (MOhm) | 580 | 733 | 436 | sink, .dc |
-| column lift while the ramp climbs (mV) | 0.48 | 0.48 | 0.46 | from the two above |
+| column lift while the ramp climbs (mV) | 0.48 | 0.48 | 0.46 | column jump and time constant |
 
 The model predicts what the transistor runs cannot reach. Both results below read the figures of one
 sign-off run and come from the model, not from transistors.

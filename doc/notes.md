@@ -172,7 +172,8 @@ the schematic, before the core was drawn; the others use the extracted core with
 | channel with mismatch | `make mismatch` | 8 fixed-seed samples at each corner, 72 conversions: no function error. Trip errors over the samples (-2 mV, dark, 200 mV): tt -0.13 to 0.34, 0.02 to 0.27, 0.08 to 0.34 mV; ss_cold -0.24 to 0.15, -0.24 to 0.02, -0.20 to 0.20 mV; ff_hot 0.21 to 0.49, 0.06 to 0.55, 0.27 to 0.68 mV. Sample sigma of each conversion 0.08 to 0.18 mV. 24 min on 8 cores, 146 CPU min |
 | reltol (R5) | `make reltol` | channel at tt with reltol 1e-5: trip errors -0.0913, 0.0242, 0.0042 mV against -0.0912, 0.0244, 0.0043 mV at 1e-4, so each moves by at most 0.2 uV; 11.9 min |
 | whole sign-off with the model, logic and flow, 6 cores | `signoff run signoff/siecol.toml -j 6` | SIGNOFF FAIL: every row met (24 of 24), model_trip 0.0003, 0.25, 0.22 mV, model_gain 56.1, 57.0, 52.8; fault short_load_model not caught, because the model bench stopped before printing its gain (see Model); spec 400 s, faults 903 s |
-| the same, with the divider run and the bench printing its gain under a fault | `signoff run signoff/siecol.toml -j 6` | SIGNOFF FAIL: every row met, the same figures but the attenuations (0.4949, 0.4948, 0.4953); short_load_model not caught, because at ff_hot the approach run never crossed the threshold (see Model); spec 387 s, faults 931 s. make histogram, make fpn and make plots below read this run |
-| noise histogram | `make histogram` on the run above | model, tt, 100,000 dark conversions: every conversion locked, mean trip error 0.040 mV, sigma 217.6 uV against the noise bench's 206.4 uV (the rest is the ramp's quantisation); 2.7 s |
-| fixed-pattern noise | `make fpn` on the run above | model, tt, 2,000 columns: offset mean 98.7 uV and sigma 214.6 uV from the mismatch run's 3 sigma limits; FPN 214.9 uV at every signal from 0 to 200 mV; the sink's part 0.19 uV at 50 mV and 1.17 uV at 200 mV, and it takes 11.0 uV off a 200 mV swing on average |
-| trip against swing | `make plots` on the run above | model thresholds between steps, 0 to 200 mV swing: tt -0.083 to -0.186 mV, ss_cold -0.218 to -0.259 mV, ff_hot 0.152 to 0.016 mV; the channel bench's ff_hot conversion at a 215 mV swing (0.51 mV) is one step above the model's band |
+| the same, with the divider run and the bench printing its gain under a fault | `signoff run signoff/siecol.toml -j 6` | SIGNOFF FAIL: every row met, the same figures but the attenuations (0.4949, 0.4948, 0.4953); short_load_model not caught, because at ff_hot the approach run never crossed the threshold (see Model); spec 387 s, faults 931 s |
+| CI, 8 cores | `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit 9b1908b | passed: SIGNOFF PASS on signoff/core.toml and on signoff/siecol.toml (24 of 24 rows, 5 of 5 faults caught), 65 tests passed; values.csv equal to that of the run above; spec 316 s, faults 912 s, the whole of CI 1270 s |
+| noise histogram | `make histogram RUN=` the CI run's build/signoff/siecol | model, tt, 100,000 dark conversions: every conversion locked, mean trip error 0.041 mV, sigma 217.5 uV against the noise bench's 206.4 uV (the rest is the ramp's quantisation); 2.7 s |
+| fixed-pattern noise | `make fpn RUN=` the CI run's build/signoff/siecol | model, tt, 2,000 columns: offset mean 98.7 uV and sigma 214.6 uV from the mismatch run's 3 sigma limits; FPN 214.9 uV at every signal from 0 to 200 mV; the sink's part 0.19 uV at 50 mV and 1.17 uV at 200 mV, and it takes 11.0 uV off a 200 mV swing on average |
+| trip against swing | `make plots RUN=` the CI run's build/signoff/siecol | model thresholds between steps, 0 to 200 mV swing: tt -0.083 to -0.186 mV, ss_cold -0.217 to -0.258 mV, ff_hot 0.152 to 0.016 mV; the channel bench's ff_hot conversion at a 215 mV swing (0.51 mV) is one step above the model's band |
