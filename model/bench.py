@@ -207,15 +207,11 @@ def recovery_mv(folder, params, first_ns):
     if len(rows) < 1000 or any(len(row) != 6 for row in rows):
         raise BenchError("approach.txt is short or has the wrong columns")
     released = params["vaz_v"] + params["released_mv"] / 1000
-    factor = None
-    vout_model, offsets = None, []
-    decisions = {round(first_ns + channel.RAMP_EDGE_NS / 2 + channel.PERIOD_NS * index + 9.5, 1)
+    factor = math.exp(-1e9 * (rows[1][0] - rows[0][0]) / params["tau_ns"])
+    vout_model, offsets = rows[0][1], []
+    decisions = {round(first_ns + channel.PERIOD_NS * index + channel.PERIOD_NS / 2, 1)
                  for index in range(APPROACH_STEPS)}
-    for (time, vout, _, g1, _, g2), (previous, *_) in zip(rows[1:], rows):
-        dt_ns = 1e9 * (time - previous)
-        if factor is None:
-            factor = math.exp(-dt_ns / params["tau_ns"])
-            vout_model = rows[0][1]
+    for time, vout, _, g1, _, g2 in rows[1:]:
         difference = g2 - g1 - params["released_gates_mv"] / 1000
         target = min(max(released - params["gain"] * difference, 0.0), params["vdd"])
         vout_model = target + (vout_model - target) * factor
@@ -229,15 +225,18 @@ def recovery_mv(folder, params, first_ns):
 # LATCH ALONE
 # inp sits at vaz, and inn steps 20 mV at 200 ns with the clock stopped (the gate's lag), then falls
 # from 3 mV above vaz to 3 mV below over 2 us with the clock running from 400 ns.
+LATCH_START_NS = 400
+LATCH_SWEEP_NS = 2000
+LATCH_SWEEP_MV = 3.0
 LATCH = """
 vdd vdd 0 {{vdd}}
 vinp inp 0 {vaz}
-vinn inn 0 PWL(0 {inn_low} 200n {inn_low} 200.1n {inn_start} 400n {inn_start} 2400n {inn_end})
-vclk clk 0 PULSE(0 {{vdd}} 400n 0.1n 0.1n 9.9n 20n)
+vinn inn 0 PWL(0 {inn_low} 200n {inn_low} 200.1n {inn_start} {start}n {inn_start} {end}n {inn_end})
+vclk clk 0 PULSE(0 {{vdd}} {start}n 0.1n 0.1n 9.9n 20n)
 ven en 0 {{vdd}}
 xlatch vdd 0 inp inn clk en dec latch
 cdec dec 0 5f
-.tran 0.1n 2400n 0 1n
+.tran 0.1n {end}n 0 1n
 .control
 save v(inn) v(dec) v(xlatch.gate_n)
 run
@@ -385,21 +384,22 @@ def main():
     params["recovery_mv"] = recovery_mv(folder, params, first_ns)
 
     vaz = params["vaz_v"]
+    sweep_v = LATCH_SWEEP_MV / 1000
     latch = simulate(folder, env, "latch", LATCH.format(
-        vaz=f"{vaz:.6f}", inn_low=f"{vaz + 0.023:.6f}", inn_start=f"{vaz + 0.003:.6f}",
-        inn_end=f"{vaz - 0.003:.6f}", half=f"{vdd / 2:.4f}"), ["gate_low", "gate_high", "gate_crossing", "dec_start", "flip"])
+        vaz=f"{vaz:.6f}", inn_low=f"{vaz + 0.020 + sweep_v:.6f}", inn_start=f"{vaz + sweep_v:.6f}",
+        inn_end=f"{vaz - sweep_v:.6f}", start=LATCH_START_NS, end=LATCH_START_NS + LATCH_SWEEP_NS,
+        half=f"{vdd / 2:.4f}"), ["gate_low", "gate_high", "gate_crossing", "dec_start", "flip"])
     if latch["dec_start"] > vdd / 2:
         raise BenchError("the latch decided high with inn 3 mV above inp")
     params["latch_tau_ns"] = 1e9 * latch["gate_crossing"] - 200.1
     # inp - inn at the clock edge that flipped (the sweep of LATCH), less the lag of gate_n behind inn
-    edge_ns = 20.0 * math.floor((1e9 * latch["flip"] - 400.0) / 20.0) + 400.0
-    slope_mv_per_ns = -6.0 / 2000.0
-    inn_mv = 3.0 + slope_mv_per_ns * (edge_ns - 400.0)
+    after_start_ns = channel.PERIOD_NS * math.floor((1e9 * latch["flip"] - LATCH_START_NS) / channel.PERIOD_NS)
+    slope_mv_per_ns = -2 * LATCH_SWEEP_MV / LATCH_SWEEP_NS
+    inn_mv = LATCH_SWEEP_MV + slope_mv_per_ns * after_start_ns
     params["latch_offset_mv"] = -inn_mv + slope_mv_per_ns * params["latch_tau_ns"]
 
     # KICKBACK NEAR THE THRESHOLD
-    trial = dict(params, kickback_mv=0.0)
-    near_mv = channel.static_trip_mv(channel.Parameters(**{key: trial[key] for key in channel.Parameters.__annotations__}))
+    near_mv = channel.static_trip_mv(channel.from_dict(dict(params, kickback_mv=0.0), "the fit before the kickback run"))
     kickback = simulate(folder, env, "kickback", KICKBACK.format(root=ROOT, ramp=f"{0.9 + near_mv / 1000:.7f}"),
                         ["gated", "running"])
     params["kickback_mv"] = 1000 * (kickback["running"] - kickback["gated"])

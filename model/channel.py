@@ -11,7 +11,6 @@ AUTOZERO = 64  # falling edge that opens auto-zero, counted from the edge that s
 STEP = 128  # falling edge of the ramp step
 LOCK_FIRST = STEP + 2  # first rising edge whose decision may lock
 TRANSFER = AUTOZERO + 5  # falling edge of the charge transfer on the pixel
-RAMP_START_V = 0.9
 STEP_DOWN_MV = 16.0
 RAMP_EDGE_NS = 1.0
 
@@ -42,19 +41,24 @@ class Parameters:
     vdd: float
 
 
+def from_dict(data, source):
+    """Parameters from a dict of figures; a missing or non-numeric field raises ValueError."""
+    values = {}
+    for field in fields(Parameters):
+        value = data.get(field.name) if isinstance(data, dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{source}: parameter {field.name} is missing or not a number")
+        values[field.name] = float(value)
+    return Parameters(**values)
+
+
 def load(path):
     """Reads params.json; a missing, partial or non-numeric file raises ValueError."""
     try:
         data = json.loads(Path(path).read_text())
     except (OSError, json.JSONDecodeError) as error:
         raise ValueError(f"cannot read the parameter file {path}: {error}") from error
-    values = {}
-    for field in fields(Parameters):
-        value = data.get(field.name) if isinstance(data, dict) else None
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ValueError(f"{path}: parameter {field.name} is missing or not a number")
-        values[field.name] = float(value)
-    return Parameters(**values)
+    return from_dict(data, path)
 
 
 # ATTENUATION

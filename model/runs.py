@@ -28,14 +28,6 @@ def values(run):
     return rows
 
 
-def row(run, name, where=None):
-    """Values of one row, at one place (a corner or a sample) or all."""
-    found = [value for row_name, at, value in values(run) if row_name == name and (where is None or at == where)]
-    if not found:
-        raise RunError(f"row {name} has no value{' at ' + where if where else ''} in {run}/spec/values.csv")
-    return found
-
-
 def spread(run, name, corner="tt"):
     """Mean and sigma of a mismatch row that is judged as mean -/+ 3 sigma."""
     found = [value for row_name, at, value in values(run) if row_name == name and at.startswith(f"{corner}, 3sigma")]
