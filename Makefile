@@ -3,16 +3,28 @@ BUILD := build
 VENV := $(BUILD)/venv
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl gmid layout decks venv test channel slope kickback crossings passives mismatch reltol fpn histogram plots clean
+.PHONY: all rtl timing gmid layout decks venv test channel slope kickback crossings passives mismatch reltol fpn histogram plots clean
 
 all: rtl layout
 
-# SEQUENCER
-rtl: $(BUILD)/seq.vvp
+# COLUMN LOGIC
+RTL := rtl/timing_pkg.sv rtl/seq.sv rtl/counter.sv rtl/column.sv
 
-$(BUILD)/seq.vvp: rtl/seq.sv
+rtl: $(BUILD)/column.vvp $(BUILD)/column_bench.vvp
+
+$(BUILD)/column.vvp: $(RTL)
 	@mkdir -p $(BUILD)
-	iverilog -g2012 -o $@ rtl/seq.sv
+	iverilog -g2012 -o $@ $(RTL)
+
+# The digital CDS transistor benches run the logic with a shorter signal ramp (timing.toml, [bench]).
+$(BUILD)/column_bench.vvp: $(RTL) timing/timing.toml
+	@mkdir -p $(BUILD)
+	iverilog -g2012 -Pcolumn.SIGNAL_CYCLES=$$($(PYTHON) timing/timing.py --get BENCH_SIGNAL_CYCLES) -o $@ $(RTL)
+
+# TIMING
+# rtl/timing_pkg.sv is typed out from timing/timing.toml.
+timing:
+	$(PYTHON) timing/timing.py
 
 # CORE LAYOUT
 # Magic writes build/layout/core.gds; run from build/layout so that its cell files stay there.
@@ -68,7 +80,7 @@ passives: rtl layout
 	signoff sim runs/crossings.toml sink_devices preamp_devices --corner ss_passives_low,ff_passives_high --schematic --out build/signoff/crossings_devices
 
 mismatch: rtl layout
-	signoff sim runs/mismatch.toml channel --corner tt,ss_cold,ff_hot
+	signoff sim runs/mismatch.toml channel channel_dcds --corner tt,ss_cold,ff_hot
 
 reltol: rtl layout
 	signoff sim runs/reltol.toml channel --corner tt
@@ -78,10 +90,10 @@ reltol: rtl layout
 RUN ?= $(BUILD)/signoff/siecol
 
 fpn: venv
-	$(VENV)/bin/python model/fpn.py --run $(RUN)
+	$(VENV)/bin/python model/fpn.py --run $(RUN) --mode both
 
 histogram: venv
-	$(VENV)/bin/python model/histogram.py --run $(RUN)
+	$(VENV)/bin/python model/histogram.py --run $(RUN) --mode both
 
 # PLOTS
 plots: venv layout

@@ -4,8 +4,12 @@ set -u -o pipefail
 out=${SIGNOFF_DIR:-build/logic}
 mkdir -p "$out"
 
-# Ramp lengths of the sequencer bench: short, a power-of-two end count, and the default.
-ramps=(24 128 2112)
+rtl=(rtl/timing_pkg.sv rtl/seq.sv rtl/counter.sv rtl/column.sv)
+
+# Ramp lengths of the column bench, as RAMP_CYCLES:SIGNAL_CYCLES: short ones,
+# a pair that puts the end edges of both modes on a power of two (256 and 512
+# with the present steps), and the product's from the timing package.
+ramps=(24:24 128:128 128:192 product)
 
 # Tool output is echoed indented and with "=" turned into ":", so that no
 # line of it can read as a figure or as an error of this bench.
@@ -18,10 +22,11 @@ fail() {
     exit 1
 }
 
+# The testbench comes after the package that it imports.
 compile() {
-    local name=$1
-    shift
-    if ! iverilog -g2012 -Wall -o "$out/$name.vvp" "$@" rtl/seq.sv >"$out/$name.compile.log" 2>&1; then
+    local name=$1 bench=$2
+    shift 2
+    if ! iverilog -g2012 -Wall -o "$out/$name.vvp" "$@" "${rtl[@]}" "$bench" >"$out/$name.compile.log" 2>&1; then
         echo_log "$out/$name.compile.log"
         fail "$name does not compile"
     fi
@@ -49,25 +54,41 @@ figure() {
     echo "$values"
 }
 
-# SEQUENCER BENCH
+# TIMING PACKAGE
+# The benches take every edge from rtl/timing_pkg.sv, so it must match timing/timing.toml.
+if ! python3 timing/timing.py --check >"$out/timing.log" 2>&1; then
+    echo_log "$out/timing.log"
+    fail "rtl/timing_pkg.sv is not the one timing/timing.toml gives"
+fi
+
+# COLUMN BENCH
 failures=0
-for ramp in "${ramps[@]}"; do
-    name=seq_tb_$ramp
-    compile "$name" -s seq_tb -P "seq_tb.RAMP_CYCLES=$ramp" rtl/tb/seq_tb.sv
+for pair in "${ramps[@]}"; do
+    if [ "$pair" = product ]; then
+        name=column_tb_product
+        lengths="the product ramp lengths"
+        compile "$name" rtl/tb/column_tb.sv -s column_tb
+    else
+        ramp=${pair%%:*}
+        signal=${pair##*:}
+        name=column_tb_${ramp}_$signal
+        lengths="RAMP_CYCLES $ramp, SIGNAL_CYCLES $signal"
+        compile "$name" rtl/tb/column_tb.sv -s column_tb -P "column_tb.RAMP_CYCLES=$ramp" -P "column_tb.SIGNAL_CYCLES=$signal"
+    fi
     simulate "$name"
     count=$(figure "$out/$name.log" failures) || { echo_log "$out/$name.log"; fail "$name printed no failure count"; }
     checks=$(figure "$out/$name.log" checks) || { echo_log "$out/$name.log"; fail "$name printed no check count"; }
     [ "$checks" -gt 0 ] || fail "$name made no checks"
     grep -v -e '^failures = ' -e '^checks = ' -e '\$finish called' "$out/$name.log" | sed -e 's/=/:/g' -e 's/^/    /'
-    echo "seq_tb at RAMP_CYCLES $ramp: $count of $checks checks failed"
+    echo "column_tb at $lengths: $count of $checks checks failed"
     failures=$((failures + count))
 done
 
 # RESET TEST
-compile seq_reset_tb -s seq_reset_tb rtl/tb/seq_reset_tb.sv
-simulate seq_reset_tb
-unknown=$(figure "$out/seq_reset_tb.log" unknown_outputs) || { echo_log "$out/seq_reset_tb.log"; fail "seq_reset_tb printed no count of unknown outputs"; }
-grep -v -e '^unknown_outputs = ' -e '\$finish called' "$out/seq_reset_tb.log" | sed -e 's/=/:/g' -e 's/^/    /'
+compile column_reset_tb rtl/tb/column_reset_tb.sv -s column_reset_tb
+simulate column_reset_tb
+unknown=$(figure "$out/column_reset_tb.log" unknown_outputs) || { echo_log "$out/column_reset_tb.log"; fail "column_reset_tb printed no count of unknown outputs"; }
+grep -v -e '^unknown_outputs = ' -e '\$finish called' "$out/column_reset_tb.log" | sed -e 's/=/:/g' -e 's/^/    /'
 
 echo "failures = $failures"
 echo "unknown_outputs = $unknown"
