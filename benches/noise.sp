@@ -60,6 +60,39 @@ noise v(col) vramp dec 20 $&low_hz $&high_hz
 * LATCH INPUTS
 noise v(xlatch.gate_p, xlatch.gate_n) vramp dec 20 $&low_hz $&high_hz
 
+* AMPLIFIER FLICKER
+* The amplifier's input density from 100 Hz to 1 MHz, as in the amplifier term, less the white density that
+* the compare term takes over the whole band. What is left is the lvt pair's flicker noise, which the
+* preamplifier's pole (about 7 MHz) passes whole. Above 1 MHz the loop's tracking falls and the quotient
+* no longer stands for the amplifier alone, so the sweep stops where the white density is read.
+alter ctest = 1
+noise v(xcore.g2, xcore.g1) vramp dec 20 100 1e6
+ac dec 20 100 1e6
+let white = noise4.onoise_total/sqrt(0.2e6)/$tracking
+set white = "$&white"
+let excess = (noise9.onoise_spectrum/abs(v(xcore.g2)/v(xcore.g1)))^2 - white^2
+let excess = excess*(excess gt 0)
+alter ctest = 1e-18
+
+* FLICKER ACROSS THE HOLD
+* Flicker noise reaches a decision only as its change since the sample it is compared with, so its density
+* is weighted by 4 sin^2(pi f T), averaged exactly over each frequency bin because the grid can't follow the
+* ripple. T is the longest hold: from az opening at N64 to the last analog decision R2239 (43.51 us), and
+* from the first reset decision that can lock, R130, to the last signal decision R2431 (46.02 us).
+let hold_analog = 43.51e-6
+let hold_digital = 46.02e-6
+let bins = length(excess) - 1
+let f_low = real(frequency[0,bins-1])
+let f_high = real(frequency[1,bins])
+let width = f_high - f_low
+let density = (excess[0,bins-1] + excess[1,bins])/2
+let weight = 2 - (sin(2*pi*f_high*hold_analog) - sin(2*pi*f_low*hold_analog))/(pi*hold_analog*width)
+let flicker = mean(density*weight*width)*bins
+set flicker_analog = "$&flicker"
+let weight = 2 - (sin(2*pi*f_high*hold_digital) - sin(2*pi*f_low*hold_digital))/(pi*hold_digital*width)
+let flicker = mean(density*weight*width)*bins
+set flicker_digital = "$&flicker"
+
 * COMPARE MODE
 run
 meas tran ramp_before find v(ramp) at=390n
@@ -80,13 +113,26 @@ let tau = crossing - 401n
 * TERMS AT THE CHANNEL INPUT
 * A first-order preamplifier passes white input noise over a noise bandwidth of 1/(4 tau). The latch's
 * input sections filter it further, which the estimate leaves out, so the compare term is conservative.
-let white = noise4.onoise_total/sqrt(0.2e6)/$tracking
+* The compare term is its white part (compare_uv) and its flicker part (flicker_uv).
+let white = $white
 let az_sample_uv = 1e6*noise2.onoise_total/attenuation
 let compare_uv = 1e6*sqrt(white^2/(4*tau))/attenuation
+let flicker_uv = 1e6*sqrt($flicker_analog)/attenuation
 let column_uv = 1e6*sqrt(2)*noise6.onoise_total
 let latch_input_uv = 1e6*noise8.onoise_total/(gain*attenuation)
-let input_uv = sqrt(az_sample_uv^2 + compare_uv^2 + column_uv^2 + latch_input_uv^2)
+let input_uv = sqrt(az_sample_uv^2 + compare_uv^2 + flicker_uv^2 + column_uv^2 + latch_input_uv^2)
+
+* DIGITAL CDS
+* The auto-zero sample is common to both decisions and cancels. The compare, latch and column terms are
+* drawn once at each of the two decisions, and column_uv already holds two samples.
+let dcds_compare_uv = sqrt(2)*compare_uv
+let dcds_flicker_uv = 1e6*sqrt($flicker_digital)/attenuation
+let dcds_column_uv = column_uv
+let dcds_latch_uv = sqrt(2)*latch_input_uv
+let dcds_uv = sqrt(dcds_compare_uv^2 + dcds_flicker_uv^2 + dcds_column_uv^2 + dcds_latch_uv^2)
+
 let tracking = $tracking
 print white tracking attenuation gain tau
-print az_sample_uv compare_uv column_uv latch_input_uv input_uv
+print az_sample_uv compare_uv flicker_uv column_uv latch_input_uv input_uv
+print dcds_compare_uv dcds_flicker_uv dcds_column_uv dcds_latch_uv dcds_uv
 .endc

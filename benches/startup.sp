@@ -1,5 +1,6 @@
 siecol start-up, supply and reference ramp
 
+.include ../cells/channel.spice
 .include pixel.inc
 
 * SUPPLY AND REFERENCE
@@ -24,8 +25,7 @@ rramp ramp_src ramp 500
 * seq holds az high and the latch disabled from reset until start, as here.
 xcore vdd_core 0 iref col ramp az vaz vout core
 xlatch vdd 0 vaz vout clk en dec latch
-Cw_vaz vaz 0 15f
-Cw_vout vout 0 10f
+xwires vaz vout 0 core_latch_wires
 vclk clk 0 0
 ven en 0 0
 cdec dec 0 5f

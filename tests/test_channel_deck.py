@@ -110,3 +110,149 @@ def test_measured_trip_errors(tmp_path):
     assert printed(done.stdout, "trip_error_mv") == pytest.approx([0.5, -0.25], abs=1e-3)
     assert printed(done.stdout, "errors") == [1]
     assert "conversion full: 0 locked decisions" in done.stdout
+
+
+# DIGITAL CDS SCHEDULE
+def test_digital_edges_follow_the_timing():
+    timing = make_channel.timing
+    plan = make_channel.dcds_schedule(0.25)
+    start = plan["start"]
+    assert plan["release"] - start == timing.DCDS_AUTOZERO
+    assert plan["reset_step"] - start == timing.RESET_STEP
+    assert plan["reset_end"] - start == timing.RESET_END
+    assert plan["signal_step"] - start == timing.SIGNAL_STEP
+    # the bench's logic is built with the shorter signal ramp of [bench] in timing.toml
+    assert plan["last"] - start == timing.BENCH_DCDS_LAST
+    assert timing.BENCH_DCDS_LAST < timing.DCDS_LAST
+
+
+def test_digital_ramps_step_climb_hold_and_return():
+    falling = make_channel.falling
+    plan = make_channel.dcds_schedule(0.25)
+    points = make_channel.dcds_ramp_points(plan, 0.25)
+    for first in [plan["reset_step"], plan["signal_step"]]:
+        before = ramp_at(points, falling(first) - 1)
+        after = ramp_at(points, falling(first) + 5)
+        later = ramp_at(points, falling(first + 4) + 5)
+        assert before == pytest.approx(make_channel.RAMP_START_V, abs=1e-9)
+        assert after - before == pytest.approx(-0.016, abs=1e-9)
+        assert later - after == pytest.approx(4 * 0.25e-3, abs=1e-9)
+    assert ramp_at(points, falling(plan["reset_end"]) + 5) == pytest.approx(make_channel.RAMP_START_V, abs=1e-9)
+    held = ramp_at(points, falling(plan["hold"]) + 5)
+    assert held == pytest.approx(ramp_at(points, falling(plan["last"]) - 5), abs=1e-9)
+    assert held - make_channel.RAMP_START_V > 0.215
+    assert ramp_at(points, falling(plan["last"]) + 5) == pytest.approx(make_channel.RAMP_START_V, abs=1e-9)
+
+
+def test_digital_pixel_transfers_between_the_ramps():
+    plan = make_channel.dcds_schedule(0.25)
+    transfer, _ = [time for time, _ in make_channel.dcds_pixel_points(plan)[2:]]
+    analog_settle = make_channel.STEP - make_channel.AUTOZERO - make_channel.TRANSFER_DELAY
+    assert transfer > make_channel.falling(plan["reset_end"])
+    assert transfer <= make_channel.falling(plan["signal_step"] - analog_settle)
+
+
+def test_digital_deck_takes_the_signal_as_a_parameter():
+    text = make_channel.digital_deck(0.25, 0, 200, make_channel.INCLUDES, "test")
+    assert ".param signal_mv=0" in text
+    assert "{vdd-0.1-signal_mv/700}" in text
+    assert ".param signal_mv=50\n" in make_channel.dcds_deck(0.25, 50)
+    with pytest.raises(ValueError):
+        make_channel.dcds_deck(0, 50)
+
+
+@pytest.mark.parametrize("text, mode", [(make_channel.deck(0.25), "0"), (make_channel.dcds_deck(0.25, 0), "vdd")])
+def test_mode_pin(text, mode):
+    nodes = re.search(r"(?m)^xcolumn (.*)$", text)[1].split()
+    assert nodes[5] == mode
+
+
+# CODE READOUT
+def synthetic_dcds_deck(plan, code, swing_mv, strobes=1, garbled=(), flags=(), missing=()):
+    """Ideal logic outputs loaded at the end edge, and a column that falls by swing_mv at the transfer."""
+    falling = make_channel.falling
+    period = make_channel.PERIOD_NS
+    load = falling(plan["last"]) + 0.3
+    word = code % (1 << len(make_channel.CODE_INPUTS))
+    transfer = falling(plan["transfer"])
+    stop = falling(plan["last"] + 2 * strobes + 1) + 40
+    lines = [
+        "synthetic digital conversion",
+        "vvdd vdd 0 1.8",
+        f"vcol col 0 PWL(0 1.0 {transfer:.4f}n 1.0 {transfer + 10:.4f}n {1.0 - swing_mv / 1000:.6f})",
+    ]
+    valid = [(0, 0)]
+    for index in range(strobes):
+        rise = load + 2 * period * index
+        valid += [(rise, 0), (rise + 0.2, 1.8), (rise + period, 1.8), (rise + period + 0.2, 0)]
+    lines.append("vvalid valid 0 PWL(" + " ".join(f"{time:.4f}n {value}" for time, value in valid) + ")")
+    outputs = {name: (word >> (len(make_channel.CODE_INPUTS) - 1 - position)) & 1
+               for position, name in enumerate(make_channel.CODE_INPUTS)}
+    outputs |= {name: int(name in flags) for name in make_channel.FLAG_INPUTS}
+    for name, bit in outputs.items():
+        if name not in missing:
+            level = 0.9 if name in garbled else 1.8 * bit
+            lines.append(f"v{name} {name} 0 PWL(0 0 {load:.4f}n 0 {load + 0.2:.4f}n {level})")
+    lines += [
+        f".tran 1n {stop:.1f}n 0 2n",
+        ".control",
+        "run",
+        make_channel.dcds_control(plan, 0.25),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines)
+
+
+def run_synthetic(tmp_path, **case):
+    deck = tmp_path / "synthetic.sp"
+    deck.write_text(synthetic_dcds_deck(make_channel.dcds_schedule(0.25), **case))
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout[-2000:]
+    return done.stdout
+
+
+@pytest.mark.parametrize("code, swing_mv, error_mv", [(37, 9.5, -0.25), (-8, -2.1, 0.1), (0, 0.0, 0.0),
+                                                      (2047, 511.75, 0.0), (-2048, -512.0, 0.0)])
+def test_code_is_read_in_twos_complement(tmp_path, code, swing_mv, error_mv):
+    output = run_synthetic(tmp_path, code=code, swing_mv=swing_mv)
+    assert printed(output, "code") == [code]
+    assert printed(output, "code_error_mv") == pytest.approx([error_mv], abs=1e-3)
+    assert printed(output, "errors") == [0]
+
+
+def test_code_far_from_the_swing_is_an_error(tmp_path):
+    output = run_synthetic(tmp_path, code=800, swing_mv=150.0)
+    assert printed(output, "code_error_mv") == pytest.approx([50.0], abs=1e-3)
+    assert printed(output, "errors") == [1]
+
+
+def test_flag_is_an_error(tmp_path):
+    output = run_synthetic(tmp_path, code=40, swing_mv=10.0, flags=("over_range",))
+    assert printed(output, "code") == [40]
+    assert printed(output, "errors") == [1]
+
+
+@pytest.mark.parametrize("case", [{"garbled": ("code4",)}, {"garbled": ("reset_miss",)}, {"missing": ("code3",)},
+                                  {"strobes": 0}, {"strobes": 2}])
+def test_bad_readout_is_an_error(tmp_path, case):
+    output = run_synthetic(tmp_path, **({"code": 37, "swing_mv": 9.25} | case))
+    assert printed(output, "code") == []
+    assert printed(output, "errors") == [1]
+
+
+# THE COMMITTED DECKS ARE THE GENERATOR'S OUTPUT
+BENCHES = Path(make_channel.__file__).resolve().parent
+
+
+@pytest.mark.parametrize("args, names", [
+    ([], ["channel.sp", "channel_dcds.sp", "column_bench.inc"]),
+    (["--step-mv", "0.0625"], ["channel_fine.sp"]),
+])
+def test_committed_decks_are_up_to_date(tmp_path, args, names):
+    out = ["--out", str(tmp_path / names[0])]
+    if not args:
+        out += ["--dcds-out", str(tmp_path / names[1])]
+    subprocess.run([sys.executable, str(BENCHES / "make_channel.py"), *args, *out], check=True)
+    for name in names:
+        assert (tmp_path / name).read_text() == (BENCHES / name).read_text(), f"{name}: run make decks"
