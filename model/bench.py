@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Fits the channel model from block runs at one corner and compares it with a transistor conversion."""
 
+import argparse
 import json
 import math
 import os
@@ -12,13 +13,19 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "timing"))
 
 import channel  # noqa: E402
+import figures  # noqa: E402
 import make_channel  # noqa: E402
+import timing  # noqa: E402
 
-STEP_MV = 0.25
 SIGNAL_MV = 20.0
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
+
+# CLOCK OF THE BLOCK RUNS
+PERIOD = f"{timing.PERIOD_NS:g}n"
+CLOCK = (f"PULSE(0 {{{{vdd}}}} {{start}}n {timing.CLOCK_EDGE_NS:g}n {timing.CLOCK_EDGE_NS:g}n "
+         f"{timing.PERIOD_NS / 2 - timing.CLOCK_EDGE_NS:g}n {PERIOD})")
 
 
 class BenchError(Exception):
@@ -33,8 +40,12 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def simulate(folder, env, name, body, expect):
-    """Runs one deck through ngspice in the run folder and returns the figures it printed."""
+def simulate(folder, env, name, body, expect, optional=()):
+    """Runs one deck through ngspice in the run folder and returns the figures it was asked for.
+
+    Each must have one value; those in optional may also be missing. Other names may repeat, as a
+    measure inside a loop does.
+    """
     deck = folder / f"{name}.sp"
     deck.write_text(f"siecol model bench, {name}\n.include {env['SIGNOFF_HEADER']}\n"
                     f".include {env['SIGNOFF_NETLIST']}\n{body}\n.end\n")
@@ -47,15 +58,14 @@ def simulate(folder, env, name, body, expect):
     errors = [line for line in text.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
     if errors:
         raise BenchError(f"{name}: {errors[0].strip()}")
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1).lower()] = float(match.group(2))
-    absent = [key for key in expect if key not in figures or not math.isfinite(figures[key])]
-    if absent:
-        raise BenchError(f"{name}: no figure {' '.join(absent)} in {log}")
-    return figures
+    try:
+        found = figures.parse(text, log)
+        absent = [key for key in expect if key not in found]
+        if absent:
+            raise BenchError(f"{name}: no figure {' '.join(absent)} in {log}")
+        return {key: figures.single(found, key, log) for key in [*expect, *optional] if key in found}
+    except figures.FigureError as error:
+        raise BenchError(str(error)) from error
 
 
 # PREAMPLIFIER, COLUMN AND LEAKAGE
@@ -184,15 +194,15 @@ def approach_ramp(threshold_mv):
     The step lands 16 mV below the expected threshold, so that a preamplifier with a large offset
     still crosses it within the run.
     """
-    first = APPROACH_RELEASE_NS + channel.PERIOD_NS * (channel.STEP - channel.AUTOZERO)
+    first = APPROACH_RELEASE_NS + timing.PERIOD_NS * (timing.STEP - timing.AUTOZERO)
     points, level = ["0 0.9"], 0.9
     for index in range(APPROACH_STEPS + 1):
         if index == 0:
-            new = level + (threshold_mv - channel.STEP_DOWN_MV) / 1000
+            new = level + (threshold_mv - timing.STEP_DOWN_MV) / 1000
         else:
-            new = level + STEP_MV / 1000
-        time = first + channel.PERIOD_NS * index
-        points += [f"{time:.1f}n {level:.7f}", f"{time + channel.RAMP_EDGE_NS:.1f}n {new:.7f}"]
+            new = level + timing.STEP_MV / 1000
+        time = first + timing.PERIOD_NS * index
+        points += [f"{time:.1f}n {level:.7f}", f"{time + timing.RAMP_EDGE_NS:.1f}n {new:.7f}"]
         level = new
     return " ".join(points), first
 
@@ -209,7 +219,7 @@ def recovery_mv(folder, params, first_ns):
     released = params["vaz_v"] + params["released_mv"] / 1000
     factor = math.exp(-1e9 * (rows[1][0] - rows[0][0]) / params["tau_ns"])
     vout_model, offsets = rows[0][1], []
-    decisions = {round(first_ns + channel.PERIOD_NS * index + channel.PERIOD_NS / 2, 1)
+    decisions = {round(first_ns + timing.PERIOD_NS * index + timing.PERIOD_NS / 2, 1)
                  for index in range(APPROACH_STEPS)}
     for time, vout, _, g1, _, g2 in rows[1:]:
         difference = g2 - g1 - params["released_gates_mv"] / 1000
@@ -232,7 +242,7 @@ LATCH = """
 vdd vdd 0 {{vdd}}
 vinp inp 0 {vaz}
 vinn inn 0 PWL(0 {inn_low} 200n {inn_low} 200.1n {inn_start} {start}n {inn_start} {end}n {inn_end})
-vclk clk 0 PULSE(0 {{vdd}} {start}n 0.1n 0.1n 9.9n 20n)
+vclk clk 0 {clock}
 ven en 0 {{vdd}}
 xlatch vdd 0 inp inn clk en dec latch
 cdec dec 0 5f
@@ -251,8 +261,10 @@ print gate_low gate_high gate_crossing dec_start flip
 """
 
 # KICKBACK
-# The ramp holds the input near the threshold. en rises at 1300 ns, so vaz - vout is read at 25 rising
-# edges with the latch gated and 25 with it running.
+# The ramp holds the input near the threshold and en rises at 1290 ns. vaz - vout is read just before 25
+# rising clock edges from the 40th with the latch gated, and 25 from the 75th with it running.
+KICKBACK_GATED = 40
+KICKBACK_RUNNING = 75
 KICKBACK = """
 .include {root}/benches/pixel.inc
 vdd vdd 0 {{vdd}}
@@ -260,7 +272,7 @@ iref vdd iref 1u
 rref vdd iref 100meg
 vfd fd 0 {{vdd-0.1}}
 xpixel vdd fd col pixel
-vclk clk_src 0 PULSE(0 {{vdd}} 0 0.1n 0.1n 9.9n 20n)
+vclk clk_src 0 {clock}
 rclk clk_src clk 1k
 vaz az_src 0 PWL(0 {{vdd}} 290n {{vdd}} 290.2n 0)
 raz az_src az 1k
@@ -278,17 +290,17 @@ run
 let pins = v(vaz) - v(vout)
 let gated = 0
 let running = 0
-let edge = 799.9n
+let edge = {gated}n
 repeat 25
   meas tran sample find pins at=$&edge
   let gated = gated + sample/25
-  let edge = edge + 20n
+  let edge = edge + {period}
 end
-let edge = 1499.9n
+let edge = {running}n
 repeat 25
   meas tran sample find pins at=$&edge
   let running = running + sample/25
-  let edge = edge + 20n
+  let edge = edge + {period}
 end
 print gated running
 .endc
@@ -362,49 +374,53 @@ def fit_preamp(f):
     }
 
 
-def main():
-    env = environment()
-    folder = Path(env["SIGNOFF_DIR"])
+def fit_blocks(folder, env):
+    """Simulates the blocks at the corner and writes params.json; returns the fitted figures and the model."""
     vdd = float(env["SIGNOFF_VDD"])
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
 
-    # BLOCKS
-    figures = simulate(folder, env, "preamp", PREAMP.format(root=ROOT), [
+    # PREAMPLIFIER AND DIVIDER
+    preamp = simulate(folder, env, "preamp", PREAMP.format(root=ROOT), [
         "vaz_v", "vout_az", "diff_az", "vout_released", "diff_released", "out_a", "out_b", "diff_a",
         "diff_b", "crossing", "col_before", "col_early", "col_late", "diff_low", "diff_hold", "out_high"])
-    params = fit_preamp(figures)
+    params = fit_preamp(preamp)
     divider = simulate(folder, env, "divider", DIVIDER.format(root=ROOT), [
         "g2_ramp_before", "g2_ramp_after", "col_ramp_before", "col_ramp_after", "g2_pixel_after", "col_pixel_after"])
     params.update(fit_divider(divider))
 
+    # APPROACH
     params["vdd"] = vdd
     ramp, first_ns = approach_ramp(params["released_mv"] / params["gain"] / params["a_ramp"])
-    stop_ns = first_ns + channel.PERIOD_NS * (APPROACH_STEPS + 1)
+    stop_ns = first_ns + timing.PERIOD_NS * (APPROACH_STEPS + 1)
     simulate(folder, env, "approach", APPROACH.format(root=ROOT, ramp=ramp, stop=f"{stop_ns:.0f}"), [])
     params["recovery_mv"] = recovery_mv(folder, params, first_ns)
 
+    # LATCH
     vaz = params["vaz_v"]
     sweep_v = LATCH_SWEEP_MV / 1000
     latch = simulate(folder, env, "latch", LATCH.format(
         vaz=f"{vaz:.6f}", inn_low=f"{vaz + 0.020 + sweep_v:.6f}", inn_start=f"{vaz + sweep_v:.6f}",
         inn_end=f"{vaz - sweep_v:.6f}", start=LATCH_START_NS, end=LATCH_START_NS + LATCH_SWEEP_NS,
-        half=f"{vdd / 2:.4f}"), ["gate_low", "gate_high", "gate_crossing", "dec_start", "flip"])
+        half=f"{vdd / 2:.4f}", clock=CLOCK.format(start=LATCH_START_NS)),
+        ["gate_low", "gate_high", "gate_crossing", "dec_start", "flip"])
     if latch["dec_start"] > vdd / 2:
         raise BenchError("the latch decided high with inn 3 mV above inp")
     params["latch_tau_ns"] = 1e9 * latch["gate_crossing"] - 200.1
     # inp - inn at the clock edge that flipped (the sweep of LATCH), less the lag of gate_n behind inn
-    after_start_ns = channel.PERIOD_NS * math.floor((1e9 * latch["flip"] - LATCH_START_NS) / channel.PERIOD_NS)
+    after_start_ns = timing.PERIOD_NS * math.floor((1e9 * latch["flip"] - LATCH_START_NS) / timing.PERIOD_NS)
     slope_mv_per_ns = -2 * LATCH_SWEEP_MV / LATCH_SWEEP_NS
     inn_mv = LATCH_SWEEP_MV + slope_mv_per_ns * after_start_ns
     params["latch_offset_mv"] = -inn_mv + slope_mv_per_ns * params["latch_tau_ns"]
 
     # KICKBACK NEAR THE THRESHOLD
     near_mv = channel.static_trip_mv(channel.from_dict(dict(params, kickback_mv=0.0), "the fit before the kickback run"))
-    kickback = simulate(folder, env, "kickback", KICKBACK.format(root=ROOT, ramp=f"{0.9 + near_mv / 1000:.7f}"),
-                        ["gated", "running"])
+    kickback = simulate(folder, env, "kickback", KICKBACK.format(
+        root=ROOT, ramp=f"{0.9 + near_mv / 1000:.7f}", clock=CLOCK.format(start=0), period=PERIOD,
+        gated=f"{KICKBACK_GATED * timing.PERIOD_NS - timing.CLOCK_EDGE_NS:g}",
+        running=f"{KICKBACK_RUNNING * timing.PERIOD_NS - timing.CLOCK_EDGE_NS:g}"), ["gated", "running"])
     params["kickback_mv"] = 1000 * (kickback["running"] - kickback["gated"])
     params["kickback_gated_mv"] = 1000 * kickback["gated"]
 
+    # SINK AND PIXEL
     sink = simulate(folder, env, "sink", SINK.format(), ["sink_current", "conductance"])
     params["rout_mohm"] = 1e-6 / sink["conductance"]
     params["sink_ua"] = 1e6 * sink["sink_current"]
@@ -415,22 +431,12 @@ def main():
     params["gate_cap_pf"] = channel.gate_cap_pf(params["a_pix"])
 
     (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
-    model = channel.load(folder / "params.json")
+    return params, channel.load(folder / "params.json")
 
-    # TRANSISTOR CONVERSION
-    cells = folder / "channel_top.spice"
-    cells.write_text("".join(line for line in (ROOT / "cells" / "channel.spice").read_text().splitlines(True)
-                             if not line.lower().startswith(".include")))
-    (folder / "seq.inc").write_text((ROOT / "benches" / "seq.inc").read_text().replace("$ROOT", str(ROOT)))
-    deck = make_channel.deck(STEP_MV, [("model", SIGNAL_MV)],
-                             [cells.name, str(ROOT / "benches" / "pixel.inc"), "seq.inc"], title="one conversion")
-    conversion = simulate(folder, env, "conversion", deck.split("\n", 1)[1],
-                          ["col_reset1", "col_signal1", "ramp_az1", "errors"])
-    swing_mv = 1000 * (conversion["col_reset1"] - conversion["col_signal1"])
-    model_trip, _ = channel.convert(model, swing_mv, STEP_MV)
 
-    # FIGURES
-    shown = {
+def fitted_figures(params, model):
+    """The block figures that both benches print."""
+    return {
         "gain": params["gain"],
         "tau_ns": params["tau_ns"],
         "attenuation": params["a_ramp"],
@@ -450,8 +456,30 @@ def main():
         "lag_ns": params["latch_tau_ns"],
         "kickback_mv": params["kickback_mv"],
         "static_trip_mv": channel.static_trip_mv(model),
+    }
+
+
+def conversion_includes(folder, wrapper="column.inc"):
+    """The channel without its includes, the pixel and the column logic's wrapper, as the run folder holds them."""
+    cells = folder / "channel_top.spice"
+    cells.write_text("".join(line for line in (ROOT / "cells" / "channel.spice").read_text().splitlines(True)
+                             if not line.lower().startswith(".include")))
+    # d_cosim takes the path of the logic as it stands, so $ROOT is written out here.
+    (folder / wrapper).write_text((ROOT / "benches" / wrapper).read_text().replace("$ROOT", str(ROOT)))
+    return [cells.name, str(ROOT / "benches" / "pixel.inc"), wrapper]
+
+
+def analog(folder, env, model):
+    """One analog CDS conversion on transistors and in the model, at the same column swing."""
+    deck = make_channel.deck(timing.STEP_MV, [("model", SIGNAL_MV)], conversion_includes(folder), title="one conversion")
+    conversion = simulate(folder, env, "conversion", deck.split("\n", 1)[1],
+                          ["col_reset1", "col_signal1", "ramp_az1", "errors"], ["trip_error_mv"])
+    swing_mv = 1000 * (conversion["col_reset1"] - conversion["col_signal1"])
+    model_trip, _ = channel.convert(model, swing_mv, timing.STEP_MV)
+    shown = {
         "ratio_trip_mv": channel.ratio_error_mv(swing_mv, model.a_pix, model.a_ramp),
-        "column_lift_mv": channel.column_lift_mv(STEP_MV / channel.PERIOD_NS, model.col_coupling, model.col_tau_ns),
+        "column_lift_mv": channel.column_lift_mv(timing.STEP_MV / timing.PERIOD_NS, model.col_coupling,
+                                                 model.col_tau_ns),
         "swing_mv": swing_mv,
     }
 
@@ -466,6 +494,53 @@ def main():
         print(f"model bench: no agreement, the transistor conversion {'locked' if locked else 'did not lock'} "
               f"one decision and the model {'did not lock' if model_trip is None else 'locked'} one",
               file=sys.stderr)
+    return shown
+
+
+def digital(folder, env, params, model):
+    """One digital CDS conversion on transistors and in the model, at the same column swing."""
+    deck = make_channel.dcds_deck(timing.STEP_MV, SIGNAL_MV, conversion_includes(folder, "column_bench.inc"),
+                                  title="one conversion")
+    conversion = simulate(folder, env, "conversion", deck.split("\n", 1)[1], ["col_reset", "col_signal", "errors"],
+                          ["code", "code_error_mv"])
+    swing_mv = 1000 * (conversion["col_reset"] - conversion["col_signal"])
+    result = channel.convert_digital(model, swing_mv, timing.STEP_MV)
+    shown = {
+        "swing_mv": swing_mv,
+        "cancelled_offset_mv": channel.decision_offset_mv(model, timing.STEP_MV / timing.PERIOD_NS),
+        # part of the column swing, so it stays in the code but not in the code error
+        "sink_error_mv": channel.sink_column_error_mv(swing_mv, params["pixel_rout_kohm"], params["rout_mohm"]),
+        "model_code": result.code,
+    }
+    if "code" in conversion:
+        shown["transistor_code"] = conversion["code"]
+
+    # As in analog CDS, the agreement is left out unless both conversions gave a code with no flag.
+    converted = conversion["errors"] == 0 and "code_error_mv" in conversion
+    if converted and result.code_error_mv is not None:
+        code_error, terms = channel.dcds_terms(model, swing_mv, timing.STEP_MV)
+        shown.update(terms)
+        shown["model_code_error_mv"] = code_error
+        shown["transistor_code_error_mv"] = conversion["code_error_mv"]
+        shown["dcds_agreement_mv"] = abs(code_error - conversion["code_error_mv"])
+    else:
+        print(f"model bench: no agreement, the transistor conversion {'gave' if converted else 'did not give'} "
+              f"a code and the model's reset_miss {result.reset_miss}, over_range {result.over_range}",
+              file=sys.stderr)
+    return shown
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--digital", action="store_true", help="compare a digital CDS conversion")
+    args = parser.parse_args()
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+
+    params, model = fit_blocks(folder, env)
+    shown = fitted_figures(params, model)
+    shown.update(digital(folder, env, params, model) if args.digital else analog(folder, env, model))
     for name, value in shown.items():
         print(f"{name} = {value:.6g}")
 

@@ -2,7 +2,6 @@
 """Plots the model's trip error against column swing at each corner, with the channel bench's conversions."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -12,27 +11,27 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 import channel  # noqa: E402
+import figures  # noqa: E402
 import runs  # noqa: E402
+from channel import timing  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-STEP_MV = 0.25
 SWINGS_MV = [0.0, 5.0, 10.0, 20.0, 50.0, 100.0, 150.0, 200.0]
 
 
 def transistor_points(run, corner):
     """(swing, trip error) of each conversion of the channel bench at a corner, in mV."""
-    path = Path(run, "spec", "channel", corner, "run.log")
-    if not path.is_file():
-        raise runs.RunError(f"no {path}")
-    text = path.read_text(errors="replace")
-    figures = {}
-    for name, value in re.findall(r"^\s*(col_reset\d|col_signal\d)\s*=\s*(\S+)", text, re.MULTILINE):
-        figures[name] = float(value)
-    errors = [float(value) for value in re.findall(r"^\s*trip_error_mv\s*=\s*(\S+)", text, re.MULTILINE)]
-    swings = [1000 * (figures[f"col_reset{index}"] - figures[f"col_signal{index}"])
-              for index in range(1, 4) if f"col_reset{index}" in figures]
+    found = runs.bench_figures(run, "channel", corner)
+    source = Path(run, "spec", "channel", corner, "run.log")
+    try:
+        swings = [1000 * (figures.single(found, f"col_reset{index}", source)
+                          - figures.single(found, f"col_signal{index}", source))
+                  for index in range(1, 4) if f"col_reset{index}" in found]
+    except figures.FigureError as error:
+        raise runs.RunError(str(error)) from error
+    errors = found.get("trip_error_mv", [])
     if len(errors) != len(swings) or not errors:
-        raise runs.RunError(f"{path}: {len(errors)} trip errors against {len(swings)} column swings")
+        raise runs.RunError(f"{source}: {len(errors)} trip errors against {len(swings)} column swings")
     return list(zip(swings, errors))
 
 
@@ -49,10 +48,10 @@ def main():
             points = transistor_points(args.run, corner)
         except runs.RunError as error:
             sys.exit(f"plot_trip: {error}")
-        thresholds = [channel.threshold_mv(params, swing, STEP_MV) for swing in SWINGS_MV]
+        thresholds = [channel.threshold_mv(params, swing, timing.STEP_MV) for swing in SWINGS_MV]
         for swing, threshold in zip(SWINGS_MV, thresholds):
             print(f"{corner} swing {swing:g} mV: model threshold {threshold:.3f} mV")
-        axis.fill_between(SWINGS_MV, thresholds, [value + STEP_MV for value in thresholds], color=colour,
+        axis.fill_between(SWINGS_MV, thresholds, [value + timing.STEP_MV for value in thresholds], color=colour,
                           alpha=0.25, label=f"model, {corner}")
         axis.plot([swing for swing, _ in points], [error for _, error in points], "o", color=colour,
                   label=f"transistors, {corner}")

@@ -1,12 +1,11 @@
 """Figures of one sign-off run, as the model's record scripts read them."""
 
 import csv
-import re
+import math
 from pathlib import Path
 
 import channel
-
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+import figures
 
 
 class RunError(Exception):
@@ -22,9 +21,12 @@ def values(run):
     with path.open() as handle:
         for record in csv.DictReader(handle):
             try:
-                rows.append((record["row"], record["where"], float(record["value"])))
+                value = float(record["value"])
             except (KeyError, TypeError, ValueError) as error:
                 raise RunError(f"{path}: unreadable line {record}") from error
+            if not math.isfinite(value) or record.get("row") is None or record.get("where") is None:
+                raise RunError(f"{path}: unreadable line {record}")
+            rows.append((record["row"], record["where"], value))
     return rows
 
 
@@ -38,16 +40,22 @@ def spread(run, name, corner="tt"):
 
 
 def bench_figures(run, bench, corner="tt"):
-    """Figures that a deck bench printed, from its run.log."""
+    """Figures that a deck bench printed, from its run.log, as name -> values in printed order."""
     path = Path(run, "spec", bench, corner, "run.log")
     if not path.is_file():
         raise RunError(f"no {path}")
-    figures = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1).lower()] = float(match.group(2))
-    return figures
+    try:
+        return figures.read(path)
+    except figures.FigureError as error:
+        raise RunError(str(error)) from error
+
+
+def bench_figure(run, bench, name, corner="tt"):
+    """One figure of a deck bench, which it must print once (or always with the same value)."""
+    try:
+        return figures.single(bench_figures(run, bench, corner), name, Path(run, "spec", bench, corner, "run.log"))
+    except figures.FigureError as error:
+        raise RunError(str(error)) from error
 
 
 def parameters(run, corner="tt"):

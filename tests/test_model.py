@@ -6,9 +6,12 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "timing"))
 
 import channel  # noqa: E402
+import timing  # noqa: E402
 
 # An amplifier with no offset, no column coupling and lags far below a clock, so that the trip falls on
 # the first ramp step above the column swing.
@@ -93,10 +96,10 @@ def test_leak_drift():
 
 # STAIRCASE
 def test_ramp_levels():
-    assert channel.ramp_level_mv(channel.STEP - 1, 0.25) == 0.0
-    assert channel.ramp_level_mv(channel.STEP, 0.25) == -16.0
-    assert channel.ramp_level_mv(channel.STEP + 4, 0.25) == pytest.approx(-15.0)
-    assert channel.ideal_edge(10.0, 0.25) == channel.STEP + 104
+    assert channel.ramp_level_mv(timing.STEP - 1, 0.25) == 0.0
+    assert channel.ramp_level_mv(timing.STEP, 0.25) == -16.0
+    assert channel.ramp_level_mv(timing.STEP + 4, 0.25) == pytest.approx(-15.0)
+    assert channel.ideal_edge(10.0, 0.25) == timing.STEP + 104
 
 
 def test_settle():
@@ -107,7 +110,7 @@ def test_settle():
 def test_ideal_conversion_trips_on_the_first_step_above_the_swing():
     error, edge = channel.convert(IDEAL, 10.1, 0.25)
     assert error == pytest.approx(0.15, abs=1e-9)
-    assert edge == channel.STEP + 105
+    assert edge == timing.STEP + 105
 
 
 def test_latch_offset_delays_the_trip():
@@ -132,12 +135,12 @@ def test_preamplifier_lag_delays_the_trip():
 
 
 def test_no_lock_when_the_ramp_never_reaches_the_swing():
-    assert channel.convert(IDEAL, 10.1, 0.25, last_edge=channel.STEP + 100) == (None, None)
+    assert channel.convert(IDEAL, 10.1, 0.25, last_edge=timing.STEP + 100) == (None, None)
 
 
 def test_pixel_already_crossed_at_the_lock_does_not_trip():
     # a swing below the ramp's first levels is crossed before the lock arms, so no rising decision is seen
-    assert channel.convert(IDEAL, -17.0, 0.25, last_edge=channel.STEP + 50) == (None, None)
+    assert channel.convert(IDEAL, -17.0, 0.25, last_edge=timing.STEP + 50) == (None, None)
 
 
 def test_threshold_between_steps():

@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import bench  # noqa: E402
+from test_model_dcds import TT  # noqa: E402
 
 
 def preamp_figures(gain=50.0, col_coupling=0.4, col_tau_ns=90.0, leak_v_per_us=2e-6):
@@ -59,3 +60,36 @@ def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(bench.BenchError):
         bench.environment()
+
+
+def test_conversion_includes_write_out_the_root(tmp_path):
+    includes = bench.conversion_includes(tmp_path)
+    wrapper = (tmp_path / "column.inc").read_text()
+    assert "$ROOT" not in wrapper
+    assert str(ROOT / "build" / "column.vvp") in wrapper
+    assert includes == ["channel_top.spice", str(ROOT / "benches" / "pixel.inc"), "column.inc"]
+    assert ".include" not in (tmp_path / "channel_top.spice").read_text().lower()
+
+
+# DIGITAL CDS CONVERSION
+def digital_figures(monkeypatch, tmp_path, conversion):
+    """What bench.digital prints for a transistor conversion that printed the given figures."""
+    monkeypatch.setattr(bench, "simulate", lambda folder, env, name, body, expect, optional=(): conversion)
+    return bench.digital(tmp_path, {}, {"pixel_rout_kohm": 29.3, "rout_mohm": 580.0}, TT)
+
+
+def test_digital_agreement(monkeypatch, tmp_path):
+    shown = digital_figures(monkeypatch, tmp_path, {
+        "col_reset": 1.2, "col_signal": 1.2 - 0.0111843, "errors": 0, "code": 45, "code_error_mv": 0.0657})
+    assert shown["model_code"] == 45
+    assert shown["swing_mv"] == pytest.approx(11.1843)
+    assert shown["sink_error_mv"] == pytest.approx(11.1843 * 29.3 / 580e3)
+    assert shown["dcds_agreement_mv"] == pytest.approx(abs(shown["model_code_error_mv"] - 0.0657))
+    assert shown["model_code_error_mv"] == pytest.approx(sum(
+        shown[name] for name in ("gain_error_mv", "drift_error_mv", "quantisation_mv", "rest_mv")))
+
+
+def test_no_digital_agreement_from_a_failed_conversion(monkeypatch, tmp_path):
+    shown = digital_figures(monkeypatch, tmp_path, {"col_reset": 1.2, "col_signal": 1.19, "errors": 1, "code": 45})
+    assert "dcds_agreement_mv" not in shown
+    assert shown["transistor_code"] == 45
