@@ -4,7 +4,9 @@ Design review of the channel plan
 The plan was reviewed for headroom, range, stability and start-up at the worst corner, for the
 sequencer's cases and for the CPU time of the runs. A second reading of the plan added two cases on the
 sequencer (S1 and S2). A review of the first landing's netlists and benches, with a waveform run of the
-channel at ss_cold, added R1 to R6. Each row gives the failing case, its severity, the fix and the test or
+channel at ss_cold, added R1 to R6. A review of the drawn core, the model and the logic added R7 to R12,
+of which R8 (supply rejection) and R10 (a column strip that tiles) are left for later work and have no
+test yet. Each row gives the failing case, its severity, the fix and the test or
 run that covers it. Results are those of the runs named in doc/notes.md.
 
 .. list-table::
@@ -149,4 +151,51 @@ run that covers it. Results are those of the runs named in doc/notes.md.
      - The planted slip is a metal5 ramp strap, 10 um wide, along the hold array over the g1
        bridges. Extraction gives 49 fF from ramp to g1 and LVS still matches.
      - fault ramp_beside_g1 caught by trip (4.26 mV at ff_hot)
-
+   * - R7
+     - The model's fixed-pattern noise is 215 uV sigma over 2,000 columns, as large as the temporal
+       noise. Column offsets of that size show as vertical stripes.
+     - high
+     - A digital CDS mode. The column counter counts down through a reset ramp of 128 clocks and up
+       through the signal ramp, so every offset common to both decisions cancels. The analog mode
+       stays the default and keeps every locked row.
+     - rows dcds_function and dcds_code_error (channel_dcds at -2, 0, 50 and 200 mV), dcds_offset (30
+       samples at each corner, offset_dcds), dcds_model; the model's FPN in both modes (make fpn)
+   * - R8
+     - vout follows VDD through the PMOS mirror and vaz does not, so a supply step after auto-zero
+       moves the trip by 37 to 50 uV per mV.
+     - medium
+     - Not fixed here. A latch reference that follows VDD, or a differential preamplifier, is later
+       work.
+     - none yet; a supply-rejection bench in both modes is planned with the fix
+   * - R9
+     - The compare-mode noise term took the density of g2 - g1 at 1 MHz only, without the lvt pair's
+       flicker noise.
+     - low
+     - The noise bench integrates the amplifier's input density from 100 Hz to 1 MHz, less its white
+       part, weighted by 4 sin^2(pi f T) with T the longest hold of each mode (43.51 us analog,
+       46.02 us digital), and prints it as flicker_uv and dcds_flicker_uv.
+     - noise bench at every corner (rows noise and dcds_noise); tests/test_noise_flicker.py runs the
+       bench's own integration lines on densities with known integrals
+   * - R10
+     - The core is 131 by 195 um and can't tile at a column pitch.
+     - medium
+     - Not fixed here. The core and latch drawn as one strip of a column's width is later work.
+     - none yet; two abutted columns and a two-column extraction are planned with the strip
+   * - R11
+     - overdrive_low drove a fixed 7.2 mV (later 6.75 mV) at the pins from an attenuation that was
+       not the extracted core's, and startup.sp repeated the core-to-latch wire loads by hand.
+     - low
+     - overdrive_low measures the attenuation and the gain in its own first run and drives
+       0.5 mV times the attenuation times the lesser of that gain and the preamp_gain floor of 30.
+       The wire loads are one subcircuit, core_latch_wires in cells/channel.spice, used by the
+       channel and by startup.sp.
+     - rows overdrive_low_time and overdrive_low_correct; startup
+   * - R12
+     - The sequence timing was written three times and ngspice figures were parsed in three places;
+       a second mode would have added a fourth copy.
+     - low
+     - timing/timing.toml is the one source. The RTL reads rtl/timing_pkg.sv, which timing/timing.py
+       types out from it, and the channel deck generator and the model read it through
+       timing/timing.py. One parser of "name = value" lines, in model/figures.py.
+     - tests/test_timing.py fails when the package differs from the source or when a timing number
+       is written elsewhere in rtl/, benches/ or model/

@@ -3,9 +3,19 @@
 siecol is the column comparator front end of a SKY130 CMOS image sensor with column-parallel
 single-slope conversion. One column holds a wide-swing cascode sink that loads the pixel's source
 follower with 2 uA, its bias generator, an auto-zeroed, capacitively coupled preamplifier, a StrongARM
-latch with an SR output latch, and a small sequencer. It takes a pixel's reset and signal levels through
-a correlated-double-sampled decision against a ramp that steps 0.25 mV per 50 MHz clock. It runs from
-1.62 to 1.98 V over -20 to 85 C, driven by a bench ramp, clock and 1 uA reference.
+latch with an SR output latch, and its digital part, a sequencer and a 12-bit column counter. It runs
+from 1.62 to 1.98 V over -20 to 85 C, driven by a bench ramp, clock and 1 uA reference.
+
+The column converts in one of two modes, chosen by the mode pin at each start:
+
+- Analog CDS (mode low, the default) takes the pixel's reset level during auto-zero and its signal
+  level against a ramp that steps 0.25 mV per 50 MHz clock. trip rises at the first decision that
+  crosses.
+- Digital CDS (mode high) converts the reset level against a short reset ramp while the counter counts
+  down, then the signal level against the signal ramp while it counts up. The code is the difference,
+  so every offset common to both decisions cancels: the preamplifier's and the latch's offsets, the
+  switch injection, the kickback residue and the lag. Column fixed-pattern noise falls from 215 uV to
+  9 uV in the model.
 
 The sink's cascode gate comes from a quarter-size diode at Vth + 2 Vov, so the sink holds its current
 down to about 2 Vov at slow and cold (the wide-swing principle of the reference "Wide-swing cascode
@@ -17,8 +27,8 @@ current mirror: a complete practical guide from principle to PCB test", section 
                vbn vaz                           C_pix 3 pF
                 |  |         ramp ---C_ramp 3 pF---+--- g2 (-)
                 |  |                                         [preamp] --- vout ---+
-                |  +---- switch (az) ---+------------------ g1 (+)                |
-                |                    C_hold 6 pF                      [StrongARM + SR] -- dec --> [seq] --> trip
+                |  +---- switch (az) ---+------------------ g1 (+)                |                    mode, start
+                |                    C_hold 6 pF                      [StrongARM + SR] -- dec --> [seq + counter] --> trip, code, valid, flags
                tail                                                      ^      ^                |
                    vaz --------------------------------------------------+     clk <- cmp_en, az -+
 ```
@@ -27,8 +37,9 @@ current mirror: a complete practical guide from principle to PCB test", section 
 |---|---|---|
 | core | cells/core.spice | bias generator (cascoded 1 uA reference leg, PMOS mirror, quarter-size vcn diode, vaz leg of an lvt diode over res_high_po), sink (two unit bottom devices under two cascodes, 2 uA) and preamplifier (lvt pair, PMOS mirror, 20-unit tail, NMOS auto-zero switches with dummies, MIM C_pix, C_ramp and C_hold), as one subcircuit |
 | latch | cells/latch.spice | input RC sections, clock gating behind an enable latch, StrongARM, SR latch |
-| channel | cells/channel.spice | core and latch of one column, as the benches include them |
-| seq | rtl/seq.sv | auto-zero, settle, lock and end of ramp, clocked on the falling edge |
+| channel | cells/channel.spice | core, latch and the wire loads between them, as the benches include them |
+| column | rtl/column.sv | the digital part: seq (rtl/seq.sv: auto-zero, ramps, lock and end of conversion in both modes) and counter (rtl/counter.sv: 12-bit up and down count and the output register), clocked on the falling edge |
+| timing | timing/timing.toml | every edge of both sequences and the ramp's step, read by the RTL (rtl/timing_pkg.sv, typed out by timing/timing.py), the channel deck generator and the model |
 | core layout | layout/core.tcl | Magic script: the kit's device generators and explicit wires; writes build/layout/core.gds |
 
 The core is drawn (doc/core.png): the MIM units in one array with C_pix and C_ramp in the upper rows
@@ -92,9 +103,10 @@ machine. Only a run whose last line reads SIGNOFF PASS is signed off.
 Two commands on a fresh clone:
 
     make test       # makes build/venv from requirements.txt and runs the tests
-    make channel    # builds seq and the core layout, runs the channel at typical (three conversions)
+    make channel    # builds the column logic and the core layout, runs the channel at typical (three conversions)
 
-CI (`.ci/run`) installs what it can, builds the RTL, the gm/ID tables and the core layout, prints
+CI (`.ci/run`) installs what it can, builds the RTL (build/column.vvp, and build/column_bench.vvp with
+the benches' shorter signal ramp), the gm/ID tables and the core layout, prints
 signoff/pending, runs `signoff run` on each configuration in signoff/ and then the tests.
 
 ## Layout of the repository
@@ -103,19 +115,21 @@ signoff/pending, runs `signoff run` on each configuration in signoff/ and then t
 |---|---|
 | cells/ | core and latch subcircuits, and the channel |
 | layout/ | core.tcl, the Magic script of the core |
-| rtl/ | seq.sv, and in rtl/tb its self-checking testbench, the reset test and the logic bench script |
-| flow/ | the OpenROAD flow script of seq, its configuration and constraints |
-| model/ | the channel model, its command bench, and the noise histogram, fixed-pattern noise and trip plot scripts |
-| benches/ | one ngspice deck per bench, the testbench pixel, the d_cosim wrapper of seq, and the generator of the channel decks |
+| rtl/ | column.sv, seq.sv, counter.sv and timing_pkg.sv (typed out by timing/timing.py); in rtl/tb the self-checking testbench of both modes, the reset test and the logic bench script |
+| flow/ | the OpenROAD flow script of the column's digital part, its configuration, constraints and the testbench whose activity sets the power figure |
+| model/ | the channel model of both modes, its command bench, the one parser of printed figures, and the noise histogram, fixed-pattern noise and trip plot scripts |
+| benches/ | one ngspice deck per bench, the testbench pixel, the d_cosim wrappers of the column logic (column.inc, and column_bench.inc, generated), and the generator of the channel decks |
+| timing/ | timing.toml, every edge of both modes, and timing.py, which reads it for the generator and the model and types out rtl/timing_pkg.sv |
 | sizing/ | gm/ID table extraction (`make gmid`) |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | runs/ | configurations of recorded runs outside CI (`make passives`, `make mismatch`, `make reltol`) |
-| tests/ | pytest tests, and the planted faults in tests/faults |
+| tests/ | pytest tests, their own inputs in tests/cases, and the planted faults in tests/faults |
 | doc/ | datasheet, design review table, design notes, plots |
 
 doc/gmid.png is written by `make gmid` (copied from build/gmid), doc/sink.png by doc/plot_sink.py from
 the sink bench's sweeps of a sign-off run, doc/core.png by doc/plot_core.py from build/layout/core.gds
 (`make plots`), doc/trip.png by model/plot_trip.py (`make plots`), doc/histogram.png and doc/fpn.png
 by `make histogram` and `make fpn`, which read the model bench's parameters and the figures of a sign-off
-run (build/signoff/siecol by default, `RUN=` for another), and benches/channel.sp and
-benches/channel_fine.sp by `make decks`.
+run (build/signoff/siecol by default, `RUN=` for another), in both modes, and benches/channel.sp,
+benches/channel_fine.sp, benches/channel_dcds.sp and benches/column_bench.inc by `make decks`
+(`make timing` types out rtl/timing_pkg.sv; a test fails if either is out of date).

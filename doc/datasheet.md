@@ -4,9 +4,10 @@ siecol is the column comparator front end of a SKY130 CMOS image sensor with col
 single-slope conversion. One column holds a wide-swing cascode sink that loads the pixel's source
 follower with 2 uA, the bias generator of that sink, an auto-zeroed, capacitively coupled
 preamplifier, a StrongARM latch with an SR output latch, and a sequencer. The comparator takes the
-pixel's reset and signal levels through a correlated double sampling against a shared ramp, and the
-sequencer raises trip at the first clock whose decision crosses. A column counter, which is not part of
-this IP, latches its count on trip.
+pixel's reset and signal levels through a correlated double sampling against a shared ramp. In analog
+CDS, the default, the sequencer raises trip at the first clock whose decision crosses. In digital CDS the
+12-bit column counter counts down through a reset ramp and up through the signal ramp, and hands out
+the difference as the code, so that every offset common to both decisions cancels.
 
 ```
  iref 1 uA -> [bias] --vbn, vcn--> [sink] ---------+--- col <-- pixel source follower
@@ -15,7 +16,7 @@ this IP, latches its count on trip.
                 |  |         ramp ---C_ramp 3 pF---+--- g2 (-)
                 |  |                                         [preamp] --- vout ---+
                 |  +---- switch (az) ---+------------------ g1 (+)                |
-                |                    C_hold 6 pF                      [StrongARM + SR] -- dec --> [seq] --> trip
+                |                    C_hold 6 pF                      [StrongARM + SR] -- dec --> [seq + counter] --> trip, code
                tail                                                      ^      ^                |
                    vaz --------------------------------------------------+     clk <- cmp_en, az -+
 ```
@@ -26,6 +27,12 @@ complete practical guide from principle to PCB test", section 2.3). During auto-
 closed around itself: g2 follows vout and g1 holds vaz on C_hold, so the pair's offset is stored on
 C_pix and C_ramp. After auto-zero the pixel's signal lowers g2 and the ramp's climb brings it back, and
 the latch compares vout with vaz on every rising clock edge.
+
+In digital CDS the pixel stays at its reset level through auto-zero and a first, short ramp. The decision
+of that ramp carries the same offsets, injection, kickback residue and lag as the signal's decision, since
+both approach the same threshold from the same side at the same slope, so they cancel in the difference.
+What stays is the ratio of C_pix to C_ramp, the drift of g2 - g1 between the two decisions, the ramp's
+quantisation and each decision's own noise. The latch rests from each lock to the ramp's return.
 
 ## Pins
 
@@ -39,9 +46,14 @@ the latch compares vout with vaz on every rising clock edge.
 | clk | input | 50 MHz clock; seq acts on its falling edge, the latch decides on its rising edge |
 | rst_n | input | asynchronous reset of seq, active low |
 | start | input | starts a conversion at the falling edge that samples it high |
-| trip | output | rises half a clock after the decision that locked, low from the next start |
+| mode | input | taken with start: low for analog CDS, high for digital CDS |
+| trip | output | rises half a clock after the decision that locked, low from the next start; in digital CDS it also falls at the reset ramp's return |
+| code[11:0] | output | digital CDS: signal ramp steps less reset ramp steps, two's complement, in steps of 0.25 mV; loaded at the end of a conversion and held through the next |
+| valid | output | high for one clock after code and the flags are loaded |
+| reset_miss | output | the reset ramp never crossed; code is not a CDS result |
+| over_range | output | the signal ramp never crossed, or the count passed +2047; code reads 2047 |
 
-The latch and seq connect through az, cmp_en and dec inside the channel.
+The latch and the digital part connect through az, cmp_en and dec inside the channel.
 
 ## Operating conditions
 
@@ -57,19 +69,25 @@ The latch and seq connect through az, cmp_en and dec inside the channel.
 
 ## Sequence
 
-Edges are the falling edges of clk, counted from the one that samples start.
+Edges are the falling edges of clk, counted from the one that samples start. Every edge comes from
+timing/timing.toml.
 
-| edge | event |
-|---|---|
-| 0 | start sampled: az high, latch disabled, trip low |
-| 64 | az falls, the latch is enabled |
-| 128 | ramp step; the pixel's signal must have settled |
-| 131 | first edge that can lock, on the decision of the rising edge after edge 130 |
-| 2240 | end of the ramp: the lock disarms, az rises, the latch is disabled |
+| edge | analog CDS | digital CDS |
+|---|---|---|
+| 0 | start sampled: az high, latch disabled, trip low | the same, and the count cleared |
+| 64 | az falls, the latch is enabled | az falls, the latch is enabled; the pixel stays at its reset level |
+| 128 | ramp step (16 mV down, then 0.25 mV up per clock); the pixel's signal must have settled | reset ramp step; the counter counts down once per decision until the lock |
+| 131 | first edge that can lock, on the decision of the rising edge after edge 130 | the same, in the reset ramp |
+| 256 | | the ramp returns and the latch runs again; the row transfers the pixel's charge |
+| 320 | | signal ramp step; the counter counts up once per decision until the lock |
+| 2240 | end of the ramp: the lock disarms, az rises, the latch is disabled | |
+| 2432 | | end: code and flags loaded, valid high for one clock, az rises |
 
 A decision locks only on a change from not crossed to crossed, so a pixel that reads crossed before the
 lock arms never trips, and an unknown dec reads as not crossed. An over-range pixel ends its conversion
-with trip low.
+with trip low in analog CDS and with over_range set in digital CDS. In digital CDS the latch rests from
+each lock to the ramp's return (cmp_en low), which saves its power through most of the signal ramp. A
+start or a reset before the end drops the conversion without a valid strobe.
 
 ## Results
 

@@ -149,6 +149,49 @@ come from schematic runs of the named bench through `signoff sim` unless the ent
   faulted model bench now prints a gain of 7.4 to 12.7 (`signoff sim` at ss_cold and ff_hot on a patched
   copy, and at tt 10.0), and the normal figures are unchanged to 0.01 mV of recovery.
 
+## Digital CDS mode
+Figures from `signoff sim` on the extracted core with the latch's schematic unless the entry says otherwise.
+
+- Seen: noise bench, first cut of the flicker term, which integrated the amplifier's density to 10 MHz:
+  165 uV of flicker at ss_cold against 21 to 31 uV at the other corners.
+- Cause: above 1 MHz the loop's tracking T/(1 + T) falls (0.82 at 1 MHz at ss_cold), and the density of
+  g2 - g1 divided by it held more than the amplifier. Its excess over the white density was counted as
+  flicker over several MHz.
+- Fix: the flicker sweep stops at 1 MHz, where the white density is read. The term is now 27.6, 20.8 and
+  30.9 uV at tt, ss_cold and ff_hot, as R9 of the review estimated (26 to 36 uV).
+
+- Seen: logic flow, first cut of the column's digital part, 0.29 ns of setup slack at the slow corner.
+- Cause: the counter's up and down strobes each carried the lock, which depends on dec, so synthesis let
+  the late dec steer the adder's direction.
+- Fix: seq hands the counter one step strobe that depends on dec and a direction that comes from
+  registers only, and start reaches the counter only through clear. Setup slack is 0.74 ns.
+
+- Seen: logic flow, 193 uW for the column's digital part at the typical Liberty with the activity of a
+  digital and an analog conversion, of which 85 uW in the clock tree.
+- Cause: the stock clock tree synthesis put five clkbuf_16 on 47 flops.
+- Fix: CTS_BUF_LIST limits the tree to clkbuf_2 and clkbuf_4. The tree now takes 51 uW and the part
+  159 uW. Most of what remains is the flops' own clock power (98 uW), which only clock gating of the
+  counter and its output register would cut. That is left for later work.
+
+- Seen: offset_dcds, all 30 samples at tt read exactly 0 with fine ramps of 0.025 mV per clock, and
+  signoff reported the row as not measured, since nothing varied between samples.
+- Cause: the residual of a dark digital conversion is a few uV, far below one fine step.
+- Fix: each crossing is placed within its clock by interpolating the StrongARM's gate difference between
+  the last decision that read not crossed and the first that read crossed. The ramp step's own result is
+  printed beside it as dcds_decided_mv (-0.025 to 0 mV).
+
+- Seen: channel_dcds, the -2 mV conversion moves the column by only 0.91 mV (tt), 0.54 mV (ss_cold) and
+  1.2 mV (ff_hot).
+- Cause: the testbench pixel's source follower, driven 2.9 mV above its reset level, is near the top of
+  its range. The analog channel bench has the same pixel and the same behaviour.
+- Fix: none needed. Both benches judge the code or trip against the column's own swing.
+
+- Seen: model_dcds at ss_cold and ff_hot, the model's code is one step above the transistors' (30
+  against 29, 57 against 56), so the agreement is 0.25 mV against the 0.5 mV row.
+- Cause: the analog model's own threshold error (0.22 to 0.25 mV at those corners) moves both of its
+  thresholds together, and that decides on which side of a ramp step each lands.
+- Fix: none. The row is met, and the remainder is the analog model's, which model_trip bounds.
+
 ## Recorded runs
 Through `signoff sim` unless said otherwise. The runs above the line of the extracted core were made on
 the schematic, before the core was drawn; the others use the extracted core with the latch's schematic.
