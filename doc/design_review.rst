@@ -150,7 +150,7 @@ run that covers it. Results are those of the runs named in doc/notes.md.
      - medium
      - The planted slip is a metal5 ramp strap, 10 um wide, along the hold array over the g1
        bridges. Extraction gives 49 fF from ramp to g1 and LVS still matches.
-     - fault ramp_beside_g1 caught by trip (4.26 mV at ff_hot)
+     - fault ramp_beside_g1, caught by trip_tt (3.50 mV at 200 mV at tt, and one conversion in error)
    * - R7
      - The model's fixed-pattern noise is 215 uV sigma over 2,000 columns, as large as the temporal
        noise. Column offsets of that size show as vertical stripes.
@@ -198,4 +198,5 @@ run that covers it. Results are those of the runs named in doc/notes.md.
        types out from it, and the channel deck generator and the model read it through
        timing/timing.py. One parser of "name = value" lines, in model/figures.py.
      - tests/test_timing.py fails when the package differs from the source or when a timing number
-       is written elsewhere in rtl/, benches/ or model/
+       is written elsewhere in rtl/, benches/ or model/; tests/test_channel_deck.py fails when a
+       committed deck or benches/column_bench.inc differs from the generator's output

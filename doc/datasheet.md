@@ -3,7 +3,8 @@
 siecol is the column comparator front end of a SKY130 CMOS image sensor with column-parallel
 single-slope conversion. One column holds a wide-swing cascode sink that loads the pixel's source
 follower with 2 uA, the bias generator of that sink, an auto-zeroed, capacitively coupled
-preamplifier, a StrongARM latch with an SR output latch, and a sequencer. The comparator takes the
+preamplifier, a StrongARM latch with an SR output latch, and its digital part, a sequencer and a 12-bit
+column counter. The comparator takes the
 pixel's reset and signal levels through a correlated double sampling against a shared ramp. In analog
 CDS, the default, the sequencer raises trip at the first clock whose decision crosses. In digital CDS the
 12-bit column counter counts down through a reset ramp and up through the signal ramp, and hands out
@@ -91,39 +92,54 @@ start or a reset before the end drops the conversion without a valid strobe.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/siecol.toml` in the CI run recorded in doc/notes.md,
-unless the source column says otherwise. In that configuration the core is its extracted netlist (drawn in Magic, DRC clean and LVS
-matched in `signoff run signoff/core.toml`) and the latch is its schematic with junction areas and
-estimated wire loads, because the latch is not drawn. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
--20 C, passives high) and ff_hot (1.98 V, 85 C, passives low). The offset comes from 30 fixed-seed
-mismatch samples at each corner. The noise is an estimate from .noise, since ngspice has no periodic
-noise analysis.
+Every figure below comes from `signoff run signoff/siecol.toml` in the CI run on a clean clone of commit
+6d0170f, recorded in doc/notes.md, unless the source column says otherwise. In that configuration the
+core is its extracted netlist (drawn in Magic, DRC clean and LVS matched in `signoff run
+signoff/core.toml`) and the latch is its schematic with junction areas and estimated wire loads, because
+the latch is not drawn. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, passives high) and ff_hot
+(1.98 V, 85 C, passives low). The offsets come from the same 30 fixed-seed mismatch samples at each
+corner. The noise is an estimate from .noise, since ngspice has no periodic noise analysis. Analog limits
+are the specification's, and the digital CDS limits are the project's own rows.
 
-| figure | limit | tt | ss_cold | ff_hot | source |
+Each cell gives tt, ss_cold and ff_hot.
+
+| figure | analog CDS limit | analog CDS | digital CDS limit | digital CDS | source |
 |---|---|---|---|---|---|
-| conversions in error (-2 mV, dark, 200 mV) | 0 | 0 | 0 | 0 | whole channel with seq in the loop |
-| trip error (-2 mV, dark, 200 mV) | 1 mV at tt, 2 mV | -0.09, 0.02, 0.00 mV | -0.21, -0.23, -0.20 mV | 0.31, 0.31, 0.51 mV | whole channel |
+| conversions in error | 0 | 0, 0, 0 | 0 | 0, 0, 0 | whole channel with the column logic in the loop (channel, channel_dcds) |
+| trip or code error at -2 mV | 1 mV at tt, 2 mV | -0.09, -0.21, 0.31 mV | 0.5 mV | -0.09, -0.21, 0.02 mV | same |
+| same, dark | same | 0.02, -0.23, 0.31 mV | 0.5 mV | 0.00, 0.00, 0.00 mV | same |
+| same, 50 mV | | | 0.5 mV | -0.13, -0.27, 0.005 mV | channel_dcds |
+| same, 200 mV | same | 0.00, -0.20, 0.51 mV | 0.5 mV | 0.23, 0.03, 0.20 mV | channel, channel_dcds |
+| residual offset, mean -/+ 3 sigma | 3 mV | -0.54 to 0.74, -0.60 to 0.58, -0.37 to 0.97 mV | 0.25 mV | -0.0020 to 0.0000, -0.0028 to -0.0002, -0.0006 to 0.0003 mV | channel, 30 samples (offset, offset_dcds) |
+| input-referred noise | 250 uV | 208, 178, 242 uV | 250 uV | 196, 191, 228 uV | .noise estimate, flicker across the longest hold |
+| model against transistors | 0.5 mV | 0.0003, 0.25, 0.22 mV | 0.5 mV | 0.000, 0.25, 0.25 mV | model bench (model, model_dcds) |
+
+The digital code error is judged against the column's own swing from the reset step to the signal step,
+and the trip error against the ideal edge of that swing. Both include up to one ramp step (0.25 mV) of
+quantisation. The -2 mV pixel moves the column by 0.5 to 1.2 mV only, because the testbench pixel's
+source follower is near the top of its range there.
+
+| figure (both modes) | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
 | sink current change, 0.5 V to VDD - 0.4 V | 1 % | 0.056 % | 0.042 % | 0.083 % | extracted core alone |
 | sink knee (1 % below the 1.0 V current) | 0.4 V | 0.28 V | 0.25 V | 0.315 V | extracted core alone |
 | sink output resistance at 1.0 V | 200 MOhm | 580 MOhm | 732 MOhm | 436 MOhm | extracted core alone |
-| residual offset, mean -/+ 3 sigma | 3 mV | -0.54, 0.74 mV | -0.60, 0.58 mV | -0.37, 0.97 mV | channel, 30 samples |
-| input-referred CDS noise | 250 uV | 206 uV | 177 uV | 240 uV | .noise estimate |
 | 0.5 mV overdrive, latch edge to settled output | 10 ns | 0.92 ns | 1.33 ns | 0.75 ns | channel |
-| same, latch inputs 100 mV below vaz | 10 ns | 1.08 ns | 1.45 ns | 0.92 ns | channel |
+| same, latch inputs 100 mV below vaz | 10 ns | 1.08 ns | 1.45 ns | 0.92 ns | channel, drive from the run's own attenuation and gain |
 | wrong decisions at 0.5 mV overdrive | 0 | 0 | 0 | 0 | channel |
 | auto-zero loop phase margin | 60 deg | 94 deg | 88 deg | 94 deg | channel |
 | start-up, currents within 1 % | 20 us | 4.4 us | 4.8 us | 4.7 us | channel |
 | preamplifier gain | 30 | 56.1 | 56.7 | 53.0 | channel |
-| power with the sink | 120 uW | 68.1 uW | | | whole channel |
-| model trip against transistors | 0.5 mV | 0.0003 mV | 0.25 mV | 0.22 mV | model bench |
-| sequencer bench, failed checks | 0 | 0 | | | Icarus, bench logic |
+| power with the sink, analog CDS conversion | 120 uW | 68.1 uW | | | whole channel |
+| logic bench of both modes, failed checks | 0 | 0 | | | Icarus, bench logic |
 | unknown outputs after reset | 0 | 0 | | | Icarus, bench logic |
 | flow violations (routing, DRC, antenna) | 0 | 0 | | | OpenROAD, bench flow |
-| setup and hold slack, slow and fast, 5 % derate | 0 ns | 2.45 ns, 0.25 ns | | | OpenROAD, bench flow |
+| setup and hold slack, slow and fast, 5 % derate | 0 ns | 0.65 ns, 0.19 ns | | | OpenROAD, bench flow |
+| power of the column's digital part | | 158.6 uW | | | OpenROAD, typical Liberty, activity of one conversion in each mode |
 
-The stretch aims are not all met: the offset is within 1.5 mV at every corner, but the noise is 206 uV
-at tt and 240 uV at ff_hot against 180 uV. The trip error includes up to one ramp step (0.25 mV) of
-quantisation.
+The stretch aims are not all met: the offset is within 1.5 mV at every corner, but the noise is 208 uV
+at tt and 242 uV at ff_hot against 180 uV. The digital part's power is mostly the clock of its 47 flops at
+50 MHz, which clock gating of the counter would cut. That is left for later work.
 
 ![sink current against column voltage](sink.png)
 
@@ -157,18 +173,41 @@ The parameters are those that the model bench printed in the CI run.
 | sink output resistance (MOhm) | 580 | 733 | 436 | sink, .dc |
 | column lift while the ramp climbs (mV) | 0.48 | 0.48 | 0.46 | column jump and time constant |
 
-The model predicts what the transistor runs cannot reach. Both results below read the figures of one
-sign-off run and come from the model, not from transistors.
+In digital CDS the model converts the reset level against the reset ramp and the signal level against
+the signal ramp with the same preamplifier, latch and column terms, and takes the difference of the two
+counts. The terms that cancel are those common to both thresholds: the residue after auto-zero, the
+clamp recovery, the latch offset and lag, and the kickback residue. The terms that stay are written out
+by the model bench's digital run (`model_dcds`), for a 20 mV signal at each corner.
 
-- Noise histogram (`make histogram`): 100,000 dark conversions of one column at tt, with the noise
-  bench's auto-zero and column terms drawn once per conversion and its compare and latch terms at every
-  decision, the compare term correlated from one clock to the next through the preamplifier's pole. The
-  trip codes spread with a sigma of 218 uV, the noise bench's 206 uV with the ramp's quantisation; every
-  conversion locked.
-- Column fixed-pattern noise (`make fpn`): 2,000 columns at tt, each with an offset drawn from the
-  mismatch run (mean 99 uV, sigma 215 uV) and a column level drawn over 0.5 V. The sink's output
-  resistance adds 1.2 uV of column-to-column spread at a 200 mV signal, so the fixed-pattern noise is the
-  offset spread, 215 uV, at every signal level. Mismatch of C_pix against C_ramp is not in the model.
+| term of the digital code error (mV) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| common threshold, cancelled | -0.075 | -0.215 | 0.162 |
+| ratio of the pixel's attenuation to the ramp's | -0.002 | -0.000 | -0.004 |
+| drift of g2 - g1 between the decisions | -0.021 | -0.011 | -0.024 |
+| sink's output resistance | 0.001 | 0.000 | 0.001 |
+| ramp quantisation | 0.089 | 0.008 | 0.134 |
+| model's code error | 0.066 | -0.003 | 0.106 |
+| transistors' code error, same conversion | 0.066 | -0.253 | -0.144 |
+
+The codes agree at tt (45) and are one step apart at ss_cold (30 against 29) and ff_hot (57 against 56),
+where the analog model's own threshold error moves both of its thresholds and decides on which side of a
+ramp step each lands.
+
+The model predicts what the transistor runs cannot reach. Both results below read the figures of the CI
+run and come from the model, not from transistors.
+
+- Noise histogram (`make histogram RUN=` the CI run's build/signoff/siecol): 100,000 dark conversions of
+  one column at tt in each mode. The noise bench's auto-zero and column terms are drawn once per
+  conversion and its compare and latch terms at every decision, the compare term correlated from one
+  clock to the next through the preamplifier's pole. In analog CDS the trip codes spread with a sigma of
+  219 uV (the noise bench's 208 uV with the ramp's quantisation). In digital CDS the codes spread with
+  220 uV, the noise bench's 196 uV with the quantisation of two decisions. Every conversion locked.
+- Column fixed-pattern noise (`make fpn RUN=` the same): 2,000 columns at tt, each with an offset drawn
+  from the mismatch run of its mode and a column level drawn over 0.5 V. In analog CDS the offsets have a
+  mean of 99 uV and a sigma of 215 uV, and the fixed-pattern noise is 214.9 uV at every signal level. In
+  digital CDS the offsets have a mean of -1.0 uV and a sigma of 0.3 uV, and the fixed-pattern noise rises
+  from 0.33 uV dark to 1.21 uV at 200 mV, where the sink's output resistance (1.17 uV) takes over.
+  Mismatch of C_pix against C_ramp is not in the model.
 
 ![noise histogram](histogram.png)
 
@@ -180,6 +219,6 @@ sign-off run and come from the model, not from transistors.
 |---|---|---|
 | core: bias, sink and preamplifier | 25,519 um2, 1,064 fF of wiring | extracted layout, `signoff run signoff/core.toml` |
 | latch | at least 832 um2 of device footprint | schematic, `python3 doc/latch_area.py`; not drawn, wells, guard rings and wiring not counted |
-| seq | 1,021 um2 of standard cells (100 cells) | OpenROAD on sky130hd, bench flow of `signoff run signoff/siecol.toml` |
+| column digital part (seq and counter) | 2,901.5 um2 of standard cells (302 cells) | OpenROAD on sky130hd, bench flow of `signoff run signoff/siecol.toml` |
 
 ![core layout](core.png)

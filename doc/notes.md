@@ -192,6 +192,12 @@ Figures from `signoff sim` on the extracted core with the latch's schematic unle
   thresholds together, and that decides on which side of a ramp step each lands.
 - Fix: none. The row is met, and the remainder is the analog model's, which model_trip bounds.
 
+- Seen: CI on a clean clone of 6d0170f took 32.1 min on 8 cores, of which the faults check took 955 s.
+- Cause: ramp_beside_g1 named the trip row of every corner, so its planted copy ran the channel at all
+  three corners with one worker, two waves of 5 to 11 min, although the typical conversion already
+  failed (3.5 mV at 200 mV, one conversion in error).
+- Fix: the fault names trip_tt, the typical row with the 1 mV bar, which it fails on its one run.
+
 ## Recorded runs
 Through `signoff sim` unless said otherwise. The runs above the line of the extracted core were made on
 the schematic, before the core was drawn; the others use the extracted core with the latch's schematic.
@@ -220,3 +226,12 @@ the schematic, before the core was drawn; the others use the extracted core with
 | noise histogram | `make histogram RUN=` the CI run's build/signoff/siecol | model, tt, 100,000 dark conversions: every conversion locked, mean trip error 0.041 mV, sigma 217.5 uV against the noise bench's 206.4 uV (the rest is the ramp's quantisation); 2.7 s |
 | fixed-pattern noise | `make fpn RUN=` the CI run's build/signoff/siecol | model, tt, 2,000 columns: offset mean 98.7 uV and sigma 214.6 uV from the mismatch run's 3 sigma limits; FPN 214.9 uV at every signal from 0 to 200 mV; the sink's part 0.19 uV at 50 mV and 1.17 uV at 200 mV, and it takes 11.0 uV off a 200 mV swing on average |
 | trip against swing | `make plots RUN=` the CI run's build/signoff/siecol | model thresholds between steps, 0 to 200 mV swing: tt -0.083 to -0.186 mV, ss_cold -0.217 to -0.258 mV, ff_hot 0.152 to 0.016 mV; the channel bench's ff_hot conversion at a 215 mV swing (0.51 mV) is one step above the model's band |
+| CI, 8 cores | `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit 6d0170f | passed: SIGNOFF PASS on signoff/core.toml and on signoff/siecol.toml (29 of 29 rows, 6 of 6 faults caught), 159 tests passed; spec 894 s, faults 955 s, the whole of CI 1926 s (32.1 min, over the 30 min aim; see Digital CDS mode) |
+| digital CDS channel | the same CI run, channel_dcds | codes at -2 mV, dark, 50 mV and 200 mV: tt -4, 0, 138, 819; code errors tt -0.093, -0.001, -0.130, 0.226 mV; ss_cold -0.211, -0.001, -0.265, 0.030 mV; ff_hot 0.024, -0.001, 0.005, 0.197 mV; no conversion in error. 12 runs, 2,232 s of ngspice time |
+| offsets of both modes, same samples | the same CI run, offset_dcds (30 fixed-seed samples at each corner) | analog residual mean and sigma: tt 0.099 and 0.215 mV (-0.260 to 0.740), ss_cold -0.010 and 0.197 mV (-0.260 to 0.489), ff_hot 0.300 and 0.224 mV (-0.009 to 0.991); equal to the offset bench's residuals of the same seeds. Digital residual: tt -0.96 and 0.33 uV, ss_cold -1.49 and 0.42 uV, ff_hot -0.18 and 0.14 uV, so mean -/+ 3 sigma lies within -2.8 to 0.3 uV. 90 runs, 1,259 s of ngspice time |
+| noise of both modes | the same CI run, noise | analog input_uv 208.2, 178.4, 242.4 uV (auto-zero 143.6, 105.4, 169.2; compare 125.0, 124.7, 147.6; flicker 27.6, 20.8, 30.9; column 79.1, 67.1, 85.0; latch 10.7, 14.8, 13.0); digital dcds_uv 196.2, 191.0, 228.3 uV (compare 176.8, 176.3, 208.7; flicker 27.8, 21.0, 31.0; column 79.1, 67.1, 85.0; latch 15.1, 20.9, 18.4), at tt, ss_cold, ff_hot |
+| model in digital CDS | the same CI run, model_dcds | 20 mV signal: model against transistor codes 45 and 45 (tt), 30 and 29 (ss_cold), 57 and 56 (ff_hot); dcds_model 0.000, 0.25, 0.25 mV |
+| column digital part | the same CI run, flow | 302 cells, 2,901.5 um2; setup slack 0.651 ns, hold 0.185 ns; 158.6 uW at the typical Liberty with the activity of one analog and one digital conversion |
+| noise histogram, both modes | `make histogram RUN=` the CI run's build/signoff/siecol | model, tt, 100,000 dark conversions in each mode, every one locked: analog sigma 219.3 uV against the noise bench's 208.2 uV, mean 0.041 mV; digital sigma 219.5 uV against 196.2 uV (the rest is the quantisation of two decisions), mean -0.017 mV |
+| fixed-pattern noise, both modes | `make fpn RUN=` the CI run's build/signoff/siecol | model, tt, 2,000 columns: analog offsets mean 98.7 uV and sigma 214.6 uV, FPN 214.9 uV at every signal; digital offsets mean -1.0 uV and sigma 0.3 uV, FPN 0.33 uV dark, 0.38 uV at 50 mV, 1.21 uV at 200 mV (the sink's part 1.17 uV) |
+| planted faults, ramp_beside_g1 on trip_tt | `signoff run signoff/siecol.toml --only faults -j 8` (stopped during its clean pass, after the faults had run) | every one of the six planted copies failed its item: ramp_beside_g1 in 317 s (one typical channel run), short_load_model in 287 s, the others in 4 to 12 s, so the faults of a whole run take about 5.5 min instead of 955 s |
