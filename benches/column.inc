@@ -1,4 +1,4 @@
-.subckt column_cosim vdd vss clk rst_n start mode dec az cmp_en trip valid reset_miss over_range
+.subckt column_cosim vdd vss clk rst_n start mode dec az cmp_en band trip valid reset_miss over_range
 + code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 
 * INPUT BRIDGES
@@ -10,20 +10,21 @@ ain [%vd(clk vss) %vd(rst_n vss) %vd(start vss) %vd(mode vss) %vd(dec vss)]
 
 * RTL
 * Vector positions follow the port order of module column, a vector's bits
-* from the top down: inputs clk rst_n start mode dec, outputs az cmp_en trip
-* code[11:0] valid reset_miss over_range.
+* from the top down: inputs clk rst_n start mode dec, outputs az cmp_en band
+* trip code[11:0] valid reset_miss over_range.
 * The RTL takes its reset only at a falling edge of clk or rst_n after time 0,
 * and d_cosim holds every output at 0 until then. Hold rst_n low across at
 * least one falling clk edge at the start of every run.
 acolumn [clk_d rst_n_d start_d mode_d dec_d]
-+ [az_d cmp_en_d trip_d code11_d code10_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d valid_d reset_miss_d over_range_d] column_rtl
++ [az_d cmp_en_d band_d trip_d code11_d code10_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d valid_d reset_miss_d over_range_d] column_rtl
 .model column_rtl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/column.vvp"] delay=100p)
 
 * OUTPUT DRIVERS
-aout [az_d cmp_en_d trip_d] [%vd(az_drive vss) %vd(cmp_en_drive vss) %vd(trip_drive vss)] column_out
+aout [az_d cmp_en_d band_d trip_d] [%vd(az_drive vss) %vd(cmp_en_drive vss) %vd(band_drive vss) %vd(trip_drive vss)] column_out
 .model column_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p)
 raz az_drive az 1k
 rcmp_en cmp_en_drive cmp_en 1k
+rband band_drive band 1k
 rtrip trip_drive trip 1k
 
 * CODE AND FLAGS

@@ -23,7 +23,7 @@ ren en_src en 1k
 vramp ramp_src 0 PWL(0 0.9 670n 0.9 671n {0.9+threshold})
 rramp ramp_src ramp 500
 
-xchannel vdd 0 iref col ramp az clk en dec channel
+xchannel vdd 0 iref col ramp az 0 clk en dec channel
 cdec dec 0 5f
 
 .tran 0.1n 1500n 0 2n

@@ -13,13 +13,16 @@ cline col 0 2p
 * CONTROLS AND RAMP
 * The noise analyses run at the auto-zero point. The transient after them opens az at 100 ns and steps the
 * ramp at 400 ns, for the compare-mode time constant and the attenuation from the ramp to g2.
+* band_in = 1 switches the band limit in, and step moves the ramp's step later for its slower output.
+.param band_in=0 step=400n
 vaz az_src 0 PWL(0 {vdd} 100n {vdd} 100.2n 0)
 raz az_src az 1k noisy=0
-vramp ramp_src 0 dc 0.9 ac 1 PWL(0 0.9 400n 0.9 401n 0.9004)
+vramp ramp_src 0 dc 0.9 ac 1 PWL(0 0.9 {step} 0.9 {step+1e-9} 0.9004)
 rramp ramp_src ramp 500 noisy=0
+vband band 0 {band_in*vdd}
 
 * CHANNEL
-xcore vdd 0 iref col ramp az vaz vout core
+xcore vdd 0 iref col ramp az band vaz vout core
 xlatch vdd 0 vaz vout clk en dec latch
 vclk clk 0 0
 ven en 0 0
@@ -93,7 +96,61 @@ let weight = 2 - (sin(2*pi*f_high*hold_digital) - sin(2*pi*f_low*hold_digital))/
 let flicker = mean(density*weight*width)*bins
 set flicker_digital = "$&flicker"
 
+* BAND LIMIT IN
+* Digital CDS runs with the load on vout, so its compare, column and latch terms come from these runs.
+* The ramp steps at 1.4 us, seven time constants of the slower output after az opens, and the output is
+* read 2 us after the step.
+alterparam band_in=1
+alterparam step=1.4u
+reset
+alter ctest = 1
+noise v(xcore.g2, xcore.g1) vramp lin 11 0.9e6 1.1e6 1
+ac lin 11 0.9e6 1.1e6
+let tracking = mean(abs(v(xcore.g2)/v(xcore.g1)))
+let white = noise12.onoise_total/sqrt(0.2e6)/tracking
+set band_white = "$&white"
+alter ctest = 1e-18
+noise v(col) vramp dec 20 $&low_hz $&high_hz
+noise v(xlatch.gate_p, xlatch.gate_n) vramp dec 20 $&low_hz $&high_hz
+tran 0.1n 3400n 0 1n
+meas tran band_ramp_before find v(ramp) at=1390n
+meas tran band_ramp_after find v(ramp) at=3390n
+meas tran band_g2_before find v(xcore.g2) at=1390n
+meas tran band_g2_after find v(xcore.g2) at=3390n
+let band_attenuation = (band_g2_after - band_g2_before)/(band_ramp_after - band_ramp_before)
+let gates = v(xcore.g1) - v(xcore.g2)
+meas tran band_out_before find v(vout) at=1390n
+meas tran band_out_after find v(vout) at=3390n
+meas tran band_gates_before find gates at=1390n
+meas tran band_gates_after find gates at=3390n
+let band_gain = (band_out_after - band_out_before)/(band_gates_after - band_gates_before)
+let band_settled = band_out_before + 0.632*(band_out_after - band_out_before)
+meas tran band_crossing when v(vout)=$&band_settled cross=1 from=1400n
+let band_tau = band_crossing - 1401n
+
+* The column's noise reaches the decision through the preamplifier, whose band the load now sets, so its
+* density is weighted by a first-order response of the time constant just measured.
+let frequency = real(noise13.frequency)
+let bins = length(frequency) - 1
+let f_low = frequency[0,bins-1]
+let f_high = frequency[1,bins]
+let passed = noise13.onoise_spectrum^2/(1 + (2*pi*frequency*band_tau)^2)
+let column_power = mean((passed[0,bins-1] + passed[1,bins])/2*(f_high - f_low))*bins
+
+let band_white = $band_white
+let band_compare_uv = 1e6*sqrt(band_white^2/(4*band_tau))/band_attenuation
+let band_column_uv = 1e6*sqrt(2*column_power)
+let band_latch_uv = 1e6*noise16.onoise_total/(band_gain*band_attenuation)
+print band_white band_attenuation band_gain band_tau
+print band_compare_uv band_column_uv band_latch_uv
+set band_compare_uv = "$&band_compare_uv"
+set band_column_uv = "$&band_column_uv"
+set band_latch_uv = "$&band_latch_uv"
+
 * COMPARE MODE
+alterparam band_in=0
+alterparam step=400n
+reset
 run
 meas tran ramp_before find v(ramp) at=390n
 meas tran ramp_after find v(ramp) at=690n
@@ -124,11 +181,12 @@ let input_uv = sqrt(az_sample_uv^2 + compare_uv^2 + flicker_uv^2 + column_uv^2 +
 
 * DIGITAL CDS
 * The auto-zero sample is common to both decisions and cancels. The compare, latch and column terms are
-* drawn once at each of the two decisions, and column_uv already holds two samples.
-let dcds_compare_uv = sqrt(2)*compare_uv
+* drawn once at each of the two decisions, with the band limit in, and band_column_uv already holds two
+* samples. The flicker term keeps the analog run's density, which either band passes whole.
+let dcds_compare_uv = sqrt(2)*$band_compare_uv
 let dcds_flicker_uv = 1e6*sqrt($flicker_digital)/attenuation
-let dcds_column_uv = column_uv
-let dcds_latch_uv = sqrt(2)*latch_input_uv
+let dcds_column_uv = $band_column_uv
+let dcds_latch_uv = sqrt(2)*$band_latch_uv
 let dcds_uv = sqrt(dcds_compare_uv^2 + dcds_flicker_uv^2 + dcds_column_uv^2 + dcds_latch_uv^2)
 
 let tracking = $tracking

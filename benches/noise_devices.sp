@@ -10,7 +10,7 @@ cline col 0 2p
 vaz az 0 {vdd}
 vramp ramp 0 dc 0.9 ac 1
 
-xcore vdd 0 iref col ramp az vaz vout core
+xcore vdd 0 iref col ramp az 0 vaz vout core
 xlatch vdd 0 vaz vout clk en dec latch
 vclk clk 0 0
 ven en 0 0

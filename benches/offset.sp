@@ -26,7 +26,7 @@ vstair stair step PULSE(0 -0.25m 811n 19n 1n 0 20n)
 vclimb ramp_src stair PWL(0 0 811n 0 1851n 13m)
 rramp ramp_src ramp 500
 
-xchannel vdd 0 iref col ramp az clk en dec channel
+xchannel vdd 0 iref col ramp az 0 clk en dec channel
 cdec dec 0 5f
 
 .tran 0.1n 1850n 0 2n

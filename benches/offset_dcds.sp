@@ -5,6 +5,8 @@ siecol digital CDS offset, a dark conversion through two identical ramps
 
 * The first pass is the offset bench's coarse ramp. The second pass (fine = 1) runs the reset and
 * signal ramps of a digital conversion as two identical fine ramps around the crossing of the first.
+* The fine pass has the band limit in, as a digital conversion does. The coarse pass keeps it out, so that
+* its lag, which places the fine ramps, is the one the window below was set from.
 .param fine=0
 .param fine_start=-0.65m
 
@@ -44,7 +46,8 @@ vfine ramp_src coarse PWL(0 0 1930n 0 1931n {fine*fine_start} 2050n {fine*fine_s
 + 2691n 0 5770n 0 5771n {fine*fine_start} 5890n {fine*fine_start} 6530n {fine*(fine_start+0.8m)} 6531n 0)
 rramp ramp_src ramp 500
 
-xchannel vdd 0 iref col ramp az clk en dec channel
+vband band 0 {fine*vdd}
+xchannel vdd 0 iref col ramp az band clk en dec channel
 cdec dec 0 5f
 
 .control

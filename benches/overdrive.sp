@@ -33,7 +33,7 @@ vramp ramp_src 0 PWL(0 0.9 670n 0.9 671n {0.9+threshold-spread*5m} 810n {0.9+thr
 + 1130n {0.9+threshold+spread*5m} 1131n {0.9+threshold-spread*0.5m})
 rramp ramp_src ramp 500
 
-xchannel vdd 0 iref col ramp az clk en dec channel
+xchannel vdd 0 iref col ramp az 0 clk en dec channel
 cdec dec 0 5f
 
 .tran 0.1n 1420n 0 2n

@@ -16,7 +16,7 @@ vaz az 0 PWL(0 {vdd} 100n {vdd} 100.2n {vdd*(1-measure)})
 * CORE
 * Held in auto-zero for the vaz of this corner, except in the first run (measure = 1), which opens az at
 * 100 ns and steps the ramp 0.4 mV at 400 ns for the attenuation and gain of this corner.
-xcore vdd 0 iref col ramp az vaz vout core
+xcore vdd 0 iref col ramp az 0 vaz vout core
 
 * LATCH INPUTS
 * Both inputs sit 100 mV below vaz. inn comes through the preamplifier's output resistance and node

@@ -11,7 +11,7 @@ xpixel vdd fd col pixel
 vaz az 0 {vdd}
 vramp ramp 0 0.9
 
-xcore vdd 0 iref col ramp az vaz vout core
+xcore vdd 0 iref col ramp az 0 vaz vout core
 xlatch vdd 0 vaz vout clk en dec latch
 vclk clk 0 0
 ven en 0 0

@@ -7,7 +7,7 @@ rref vdd iref 100meg
 vramp ramp 0 0.9
 vaz az 0 {vdd}
 
-xcore vdd 0 iref col ramp az vaz vout core
+xcore vdd 0 iref col ramp az 0 vaz vout core
 vcol col 0 1.0
 
 .control

@@ -23,7 +23,7 @@ rramp ramp_src ramp 500
 
 * CHANNEL
 * seq holds az high and the latch disabled from reset until start, as here.
-xcore vdd_core 0 iref col ramp az vaz vout core
+xcore vdd_core 0 iref col ramp az 0 vaz vout core
 xlatch vdd 0 vaz vout clk en dec latch
 xwires vaz vout 0 core_latch_wires
 vclk clk 0 0

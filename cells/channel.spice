@@ -1,5 +1,5 @@
-.subckt channel vdd vss iref col ramp az clk en dec
-xcore vdd vss iref col ramp az vaz vout core
+.subckt channel vdd vss iref col ramp az band clk en dec
+xcore vdd vss iref col ramp az band vaz vout core
 xlatch vdd vss vaz vout clk en dec latch
 xwires vaz vout vss core_latch_wires
 .ends

@@ -1,4 +1,4 @@
-.subckt core vdd vss iref col ramp az vaz vout
+.subckt core vdd vss iref col ramp az band vaz vout
 
 * REFERENCE LEG
 * The bottom device is a diode from the top of its cascode, so its drain sits where the sink's bottom devices sit.
@@ -97,4 +97,18 @@ XI1P az_off az vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=
 XI1N az_off az vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI2P az_on az_off vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XI2N az_on az_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* BAND LIMIT
+* In digital CDS the load sets the preamplifier's pole and with it the compare-mode noise, which goes as
+* kT over the gain times the load. The switch grounds the bottom plate, where it has the full supply as
+* gate drive at every vout level. With the switch open, vout still sees the bottom plate's own 9 fF to the
+* substrate through the load, which slows the analog mode's output by about 9 %.
+XCL vout load_bottom sky130_fd_pr__cap_mim_m3_1 w=17 l=17   $ 0.6 pF, five times vout's own, pole near 1.1 MHz
+XSL load_bottom band_on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ Ron about 1.5 kOhm, far below the 40 kOhm at which it would undo the load
+
+* BAND DRIVERS
+XI3P band_off band vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XI3N band_off band vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI4P band_on band_off vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XI4N band_on band_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends

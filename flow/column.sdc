@@ -17,7 +17,7 @@ set_timing_derate -late -net_delay 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports clk]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {rst_n start mode}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__nand2_1 -pin Y [get_ports dec]
-set_load 0.02 [get_ports {az cmp_en trip code[*] valid reset_miss over_range}]
+set_load 0.02 [get_ports {az cmp_en band trip code[*] valid reset_miss over_range}]
 
 # PORT BUDGETS
 # Budgets count from the mean clock arrival at the registers, so they are
@@ -38,13 +38,13 @@ set_input_delay {*}$outside -clock_fall -max 15.0 [get_ports {start mode rst_n}]
 set_input_delay {*}$outside -min 0.0 [get_ports dec]
 set_input_delay {*}$outside -max 5.0 [get_ports dec]
 
-# cmp_en is latched by the StrongARM's clock gate while clk is low, and az and
-# trip drive inverters that must settle before the next decision. All three get
-# 2 ns ahead of the rising edge for those inverters and the gate latch's setup.
-# They move only at falling edges, half a period from the rising edge, so the
-# hold side needs no margin.
-set_output_delay {*}$outside -max 2.0 [get_ports {az cmp_en trip}]
-set_output_delay {*}$outside -min 0.0 [get_ports {az cmp_en trip}]
+# cmp_en is latched by the StrongARM's clock gate while clk is low, and az, band
+# and trip drive inverters that must settle before the next decision. All four
+# get 2 ns ahead of the rising edge for those inverters and the gate latch's
+# setup. They move only at falling edges, half a period from the rising edge, so
+# the hold side needs no margin.
+set_output_delay {*}$outside -max 2.0 [get_ports {az cmp_en band trip}]
+set_output_delay {*}$outside -min 0.0 [get_ports {az cmp_en band trip}]
 
 # code, valid and the flags are loaded at the end edge of a digital conversion,
 # and the column bus reads them at the falling edge after valid rises, one

@@ -23,6 +23,7 @@ module power_tb;
     logic dec = 1'b0;
     wire az;
     wire cmp_en;
+    wire band;
     wire trip;
     wire [COUNTER_BITS-1:0] code;
     wire valid;
@@ -37,6 +38,7 @@ module power_tb;
         .dec(dec),
         .az(az),
         .cmp_en(cmp_en),
+        .band(band),
         .trip(trip),
         .code(code),
         .valid(valid),

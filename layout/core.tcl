@@ -808,10 +808,87 @@ proc core_bias {} {
     box 0 0 0 0
 }
 
+proc core_band {} {
+    load core_band -silent
+    box 0 0 0 0
+
+    # FLOORPLAN
+    # The load stands over a row of the two drivers and the switch. Origin at the load's left edge
+    # and the row's vss rail.
+    set xi 10.0
+    set sw [expr {$xi + 5.6}]
+    set capy 6.0
+
+    # LOAD
+    rect {} 0 $capy 0 $capy
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCL w 17 l 17
+    select clear
+
+    # DRIVERS
+    # XI3 makes band_off from band, XI4 makes band_on from band_off, as the az drivers do.
+    foreach {gate nmos pmos} {1.2 XI3N XI3P 2.8 XI4N XI4P} {
+        place sky130_fd_pr__nfet_01v8 $nmos [expr {$xi + $gate - 0.365}] 1.07 \
+            w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0
+        place sky130_fd_pr__pfet_01v8 $pmos [expr {$xi + $gate - 0.545}] 2.36 \
+            w 0.84 l 0.15 nf 1 guard 0 topc 0 botc 1
+        shapes [expr {$xi + $gate}] 0 {
+            m1 -0.145 1.78 0.145 2.655
+            m1 -0.335 0.25 -0.105 1.2
+            m1 -0.335 3.7 -0.105 4.75
+            m1 0.105 0.7 0.335 1.2
+            m1 0.105 0.7 0.8 0.92
+            m1 0.105 3.7 0.335 4.22
+            m1 0.105 4.0 0.8 4.22
+            m1 0.55 0.7 0.8 4.22
+            m1 0.105 3.1 0.8 4.22
+        }
+    }
+    shapes $xi 0 {
+        m1 -0.2 2.0 1.2 2.3
+        m1 1.75 2.0 2.8 2.3
+    }
+    via via1 [expr {$xi + 0.05}] 2.15 0.5
+
+    # SWITCH
+    # Clear of the drivers' n-well by more than the n-diffusion spacing. band_on comes over on metal1.
+    place sky130_fd_pr__nfet_01v8 XSL [expr {$sw - 0.365}] 1.07 w 0.84 l 0.15 nf 1 guard 0 topc 1 botc 0
+    shapes $sw 0 {
+        m1 -0.335 0.25 -0.105 1.2
+        m1 0.105 1.2 0.7 1.7
+        m1 -2.25 2.2 0.145 2.43
+    }
+    via via1 [expr {$sw + 0.45}] 1.45 0.5
+
+    # Bottom plate down to the switch, from beside the top plate
+    via via2 17.95 [expr {$capy + 0.6}] 0.5
+    shapes 0 0 [list \
+        m2 17.7 1.2 18.2 [expr {$capy + 0.85}] \
+        m2 [expr {$sw + 0.2}] 1.2 18.2 1.7]
+
+    # RAILS AND TAPS
+    shapes $xi 0 {
+        m1 -0.5 0 6.3 0.5
+        psubdiff -0.42 0.045 6.2 0.455
+        li -0.38 0.085 6.16 0.415
+        psubdiffcont -0.1 0.165 5.9 0.335
+        mcon -0.3 0.165 6.1 0.335
+        m1 0 4.5 9.6 5.0
+        nwell -0.45 2.36 4.75 5.2
+        nsubdiff -0.2 4.545 4.52 4.955
+        li -0.16 4.585 4.48 4.915
+        nsubdiffcont 0.1 4.665 4.2 4.835
+        mcon 0.2 4.665 4.4 4.835
+    }
+
+    select clear
+    box 0 0 0 0
+}
+
 # CORE
 core_caps
 core_amp
 core_bias
+core_band
 
 load core -silent
 
@@ -828,6 +905,9 @@ getcell core_bias child 0 0 parent ${bx}um ${by}um
 getcell core_caps child 0 0 parent ${cx}um ${cy}um
 getcell core_amp child 0 0 parent ${ax}um ${ay}um
 set right [expr {$ax + 24.0}]
+set lx 111.0
+set ly 129.0
+getcell core_band child 0 0 parent ${lx}um ${ly}um
 
 # INPUTS
 # g1 on metal4 straight into the pair; g2 drops on metal5 across it.
@@ -905,6 +985,26 @@ rect m2 [expr {$azx - 0.3}] [expr {$azy - 0.25}] [expr {$azx + 0.3}] [expr {$cy 
 stack $azx $azy {via2 via3} 0.5
 rect m4 $azx [expr {$azy - 0.3}] $right [expr {$azy + 0.3}]
 
+# BAND LIMIT
+# The load's row above the output wire, with vss on metal3 from the right riser and vdd on metal3 from
+# the pair's top pin. The top plate drops on metal4 to the output wire.
+rect m3 [expr {$vssx - 0.3}] [expr {$vssy - 0.45}] [expr {$vssx + 0.3}] [expr {$ly + 0.5}]
+via via2 $vssx [expr {$vssy - 0.2}] 0.5
+stack $vssx [expr {$ly + 0.25}] {via1 via2} 0.5
+
+set bandx [expr {$right - 0.7}]
+rect m2 [expr {$vddx - 0.5}] [expr {$ay + 17.0}] [expr {$bandx + 0.5}] [expr {$ay + 18.0}]
+via via2 $bandx [expr {$ay + 17.5}] 0.5
+rect m3 [expr {$bandx - 0.3}] [expr {$ay + 17.25}] [expr {$bandx + 0.3}] [expr {$ly + 5.0}]
+stack $bandx [expr {$ly + 4.75}] {via1 via2} 0.5
+
+rect m4 [expr {$lx + 1.0}] [expr {$vy - 0.3}] [expr {$lx + 2.0}] [expr {$ly + 6.6}]
+stack [expr {$lx + 1.5}] $vy {via3 via2} 0.6
+
+set bandy [expr {$vy + 1.3}]
+rect m2 [expr {$lx + 9.8}] [expr {$bandy - 0.2}] [expr {$lx + 10.3}] [expr {$ly + 2.4}]
+rect m2 [expr {$lx + 9.8}] [expr {$bandy - 0.2}] $right [expr {$bandy + 0.2}]
+
 # LEFT EDGE
 # col from the sink up to the array's C_pix buses, iref on metal2 across it, ramp straight in.
 set colx 1.0
@@ -924,6 +1024,7 @@ pin ramp m3 0 [expr {$cy + 131.0}] 1.0 [expr {$cy + 132.0}]
 pin vout m2 [expr {$right - 1.0}] [expr {$vy - 0.3}] $right [expr {$vy + 0.3}]
 pin vaz m4 [expr {$right - 1.0}] [expr {$vazy - 0.4}] $right [expr {$vazy + 0.4}]
 pin az m4 [expr {$right - 1.0}] [expr {$azy - 0.3}] $right [expr {$azy + 0.3}]
+pin band m2 [expr {$right - 1.0}] [expr {$bandy - 0.2}] $right [expr {$bandy + 0.2}]
 pin vdd m2 [expr {$vddx - 0.5}] [expr {$ay + 17.0}] [expr {$vddx + 0.5}] [expr {$ay + 18.0}]
 pin vss m1 [expr {$vssx - 3.0}] 0.5 [expr {$vssx - 2.0}] 1.5
 

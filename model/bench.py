@@ -83,7 +83,7 @@ vaz az_src 0 PWL(0 {{vdd}} 100n {{vdd}} 100.2n 0)
 raz az_src az 1k
 vramp ramp_src 0 PWL(0 0.9 400n 0.9 401n 0.9004 700n 0.9004 701n 0.8996 1000n 0.8996 1001n 0.8796)
 rramp ramp_src ramp 500
-xcore vdd 0 iref col ramp az vaz vout core
+xcore vdd 0 iref col ramp az 0 vaz vout core
 xlatch vdd 0 vaz vout clk en dec latch
 vclk clk 0 0
 ven en 0 0
@@ -131,7 +131,7 @@ vaz az_src 0 PWL(0 {{vdd}} 100n {{vdd}} 100.2n 0)
 raz az_src az 1k
 vramp ramp_src 0 PWL(0 0.9 300n 0.9 301n 0.89)
 rramp ramp_src ramp 500
-xcore vdd 0 iref col ramp az vaz vout core
+xcore vdd 0 iref col ramp az 0 vaz vout core
 vout vout 0 0.79
 .tran 0.1n 1700n 0 1n
 .control
@@ -171,7 +171,7 @@ vaz az_src 0 PWL(0 {{vdd}} 100n {{vdd}} 100.2n 0)
 raz az_src az 1k
 vramp ramp_src 0 PWL({ramp})
 rramp ramp_src ramp 500
-xcore vdd 0 iref col ramp az vaz vout core
+xcore vdd 0 iref col ramp az 0 vaz vout core
 xlatch vdd 0 vaz vout clk en dec latch
 vclk clk 0 0
 ven en 0 0
@@ -280,7 +280,7 @@ ven en_src 0 PWL(0 0 1290n 0 1290.2n {{vdd}})
 ren en_src en 1k
 vramp ramp_src 0 PWL(0 0.9 300n 0.9 301n {ramp})
 rramp ramp_src ramp 500
-xcore vdd 0 iref col ramp az vaz vout core
+xcore vdd 0 iref col ramp az 0 vaz vout core
 xlatch vdd 0 vaz vout clk en dec latch
 cdec dec 0 5f
 .tran 0.1n 2000n 0 2n
@@ -313,7 +313,7 @@ iref vdd iref 1u
 rref vdd iref 100meg
 vramp ramp 0 0.9
 vaz az 0 {{vdd}}
-xcore vdd 0 iref col ramp az vaz vout core
+xcore vdd 0 iref col ramp az 0 vaz vout core
 vcol col 0 1.0
 .dc vcol 0.5 {{vdd-0.4}} 0.005
 .control
@@ -336,7 +336,7 @@ vfd fd 0 {{vdd-0.1}}
 xpixel vdd fd col pixel
 vramp ramp 0 0.9
 vaz az 0 {{vdd}}
-xcore vdd 0 iref col ramp az vaz vout core
+xcore vdd 0 iref col ramp az 0 vaz vout core
 itest 0 col DC 0 AC 1
 .ac dec 2 1k 10k
 .control

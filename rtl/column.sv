@@ -14,6 +14,7 @@ module column
     input  wire                           dec,
     output logic                          az,
     output logic                          cmp_en,
+    output logic                          band,         // band limit on vout, high in digital CDS
     output logic                          trip,
     output logic signed [COUNTER_BITS-1:0] code,
     output logic                          valid,
@@ -31,6 +32,7 @@ module column
         .dec(dec),
         .az(az),
         .cmp_en(cmp_en),
+        .band(band),
         .trip(trip),
         .clear(clear),
         .step(step),

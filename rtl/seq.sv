@@ -14,6 +14,7 @@ module seq
     input  wire  dec,
     output logic az,
     output logic cmp_en,
+    output logic band,              // band limit on vout, in digital CDS
     output logic trip,              // the lock has fired in this ramp
     output logic clear,             // counter strobes, for this falling edge
     output logic step,
@@ -84,6 +85,11 @@ module seq
     assign down = in_reset;
     assign finish = !start && digital && running && count == SIGNAL_LAST;
     assign reset_missed = !reset_locked;
+
+    // BAND LIMIT
+    // The load follows the mode from the start edge, while az is still closed, so that its switch settles
+    // inside auto-zero. It stays in after the conversion, until the next start.
+    assign band = digital;
     assign signal_missed = !(locked || lock);
 
     always_ff @(negedge clk or negedge rst_n) begin

@@ -7,7 +7,7 @@ module column_reset_tb;
 
     localparam int SHORT_CYCLES = 24;             // both ramps, to keep the test short
     localparam int RESET_END = RESET_STEP + RESET_CYCLES;
-    localparam int OUTPUTS = COUNTER_BITS + 6;
+    localparam int OUTPUTS = COUNTER_BITS + 7;
     localparam real DRIVE_DELAY = 2.0;            // after the rising edge
     localparam real SAMPLE_DELAY = 1.0;           // after the falling edge
 
@@ -19,6 +19,7 @@ module column_reset_tb;
     logic dec;
     wire az;
     wire cmp_en;
+    wire band;
     wire trip;
     wire [COUNTER_BITS-1:0] code;
     wire valid;
@@ -33,6 +34,7 @@ module column_reset_tb;
         .dec(dec),
         .az(az),
         .cmp_en(cmp_en),
+        .band(band),
         .trip(trip),
         .code(code),
         .valid(valid),
@@ -54,7 +56,7 @@ module column_reset_tb;
     bit counting;
     bit [OUTPUTS-1:0] unknown_seen;
 
-    wire [OUTPUTS-1:0] outputs = {az, cmp_en, trip, code, valid, reset_miss, over_range};
+    wire [OUTPUTS-1:0] outputs = {az, cmp_en, band, trip, code, valid, reset_miss, over_range};
 
     function automatic int unknown_bits(input logic [OUTPUTS-1:0] value);
         int count = 0;
@@ -82,7 +84,7 @@ module column_reset_tb;
     // on a state that was known before reset.
     task automatic require_unknown(input string phase);
         if (unknown_seen != '1)
-            $fatal(1, "%s: not every output bit was unknown before reset (az cmp_en trip code valid reset_miss over_range: %b)",
+            $fatal(1, "%s: not every output bit was unknown before reset (az cmp_en band trip code valid reset_miss over_range: %b)",
                    phase, unknown_seen);
         $display("%s: all %0d output bits were unknown before reset", phase, OUTPUTS);
     endtask

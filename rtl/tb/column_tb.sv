@@ -36,6 +36,7 @@ module column_tb
     logic dec = 1'b0;
     wire az;
     wire cmp_en;
+    wire band;
     wire trip;
     wire [COUNTER_BITS-1:0] code;
     wire valid;
@@ -50,6 +51,7 @@ module column_tb
         .dec(dec),
         .az(az),
         .cmp_en(cmp_en),
+        .band(band),
         .trip(trip),
         .code(code),
         .valid(valid),
@@ -73,6 +75,7 @@ module column_tb
     int up_steps;
     logic model_az;
     logic model_cmp_en;
+    logic model_band;
     logic model_trip;
     logic [COUNTER_BITS-1:0] model_code;
     logic model_valid;
@@ -95,6 +98,7 @@ module column_tb
             locked = 1'b0;
             model_az = 1'b1;
             model_cmp_en = 1'b0;
+            model_band = 1'b0;
             model_trip = 1'b0;
             model_code = '0;
             model_valid = 1'b0;
@@ -164,6 +168,7 @@ module column_tb
 
             model_cmp_en = converting && edge_count >= (digital ? DCDS_AUTOZERO : AUTOZERO) && !locked;
             model_az = !(converting && edge_count >= (digital ? DCDS_AUTOZERO : AUTOZERO));
+            model_band = digital;
             crossed_before = crossed;
         end
     end
@@ -201,6 +206,7 @@ module column_tb
         if (checking) begin
             compare("az", az, model_az);
             compare("cmp_en", cmp_en, model_cmp_en);
+            compare("band", band, model_band);
             compare("trip", trip, model_trip);
             compare_code(code, model_code);
             compare("valid", valid, model_valid);

@@ -15,7 +15,8 @@ The column converts in one of two modes, chosen by the mode pin at each start:
   down, then the signal level against the signal ramp while it counts up. The code is the difference,
   so every offset common to both decisions cancels: the preamplifier's and the latch's offsets, the
   switch injection, the kickback residue and the lag. Column fixed-pattern noise falls from 215 uV to
-  9 uV in the model.
+  9 uV in the model. In this mode a switched 0.6 pF load on vout also cuts the preamplifier's band,
+  which lowers the code's noise.
 
 The sink's cascode gate comes from a quarter-size diode at Vth + 2 Vov, so the sink holds its current
 down to about 2 Vov at slow and cold (the wide-swing principle of the reference "Wide-swing cascode
@@ -35,7 +36,7 @@ current mirror: a complete practical guide from principle to PCB test", section 
 
 | block | file | contents |
 |---|---|---|
-| core | cells/core.spice | bias generator (cascoded 1 uA reference leg, PMOS mirror, quarter-size vcn diode, vaz leg of an lvt diode over res_high_po), sink (two unit bottom devices under two cascodes, 2 uA) and preamplifier (lvt pair, PMOS mirror, 20-unit tail, NMOS auto-zero switches with dummies, MIM C_pix, C_ramp and C_hold), as one subcircuit |
+| core | cells/core.spice | bias generator (cascoded 1 uA reference leg, PMOS mirror, quarter-size vcn diode, vaz leg of an lvt diode over res_high_po), sink (two unit bottom devices under two cascodes, 2 uA) and preamplifier (lvt pair, PMOS mirror, 20-unit tail, NMOS auto-zero switches with dummies, MIM C_pix, C_ramp and C_hold) and the band limit (a MIM load on vout behind a bottom-plate switch, in digital CDS only), as one subcircuit |
 | latch | cells/latch.spice | input RC sections, clock gating behind an enable latch, StrongARM, SR latch |
 | channel | cells/channel.spice | core, latch and the wire loads between them, as the benches include them |
 | column | rtl/column.sv | the digital part: seq (rtl/seq.sv: auto-zero, ramps, lock and end of conversion in both modes) and counter (rtl/counter.sv: 12-bit up and down count and the output register), clocked on the falling edge |
@@ -46,7 +47,8 @@ The core is drawn (doc/core.png): the MIM units in one array with C_pix and C_ra
 and C_hold mirrored below them, the vaz units between the two groups, the auto-zero switches and their
 dummies in one guard ring beside the array, the lvt pair as ABBA ABBA fingers with dummies in a guard
 ring, the PMOS load interleaved the same way, and every w=2 l=8 unit (tail, sink bottoms, reference and
-copy) in one array with dummies, the vcn diode beside it.
+copy) in one array with dummies, the vcn diode beside it. The band limit's load, its switch and the
+two drivers sit above the pair, inside the core's former outline.
 
 ![core layout](doc/core.png)
 

@@ -34,6 +34,12 @@ both approach the same threshold from the same side at the same slope, so they c
 What stays is the ratio of C_pix to C_ramp, the drift of g2 - g1 between the two decisions, the ramp's
 quantisation and each decision's own noise. The latch rests from each lock to the ramp's return.
 
+The digital mode also cuts the preamplifier's band. From the start of a digital conversion the column
+logic holds band high, which grounds the bottom plate of a 0.6 pF MIM load on vout. The output pole
+falls from about 6 MHz to about 1.1 MHz, which lowers the compare-mode noise and filters the column's
+noise before each decision. The lag that the load adds is common to both decisions and leaves the code
+alone. In analog CDS the load's bottom plate floats.
+
 ## Pins
 
 | pin | direction | function |
@@ -53,7 +59,7 @@ quantisation and each decision's own noise. The latch rests from each lock to th
 | reset_miss | output | the reset ramp never crossed; code is not a CDS result |
 | over_range | output | the signal ramp never crossed, or the count passed +2047; code reads 2047 |
 
-The latch and the digital part connect through az, cmp_en and dec inside the channel.
+The core, the latch and the digital part connect through az, band, cmp_en and dec inside the channel.
 
 ## Operating conditions
 
@@ -74,7 +80,7 @@ timing/timing.toml.
 
 | edge | analog CDS | digital CDS |
 |---|---|---|
-| 0 | start sampled: az high, latch disabled, trip low | the same, and the count cleared |
+| 0 | start sampled: az high, latch disabled, trip low, band low | the same, and the count cleared; band high |
 | 64 | az falls, the latch is enabled | az falls, the latch is enabled; the pixel stays at its reset level |
 | 128 | ramp step (16 mV down, then 0.25 mV up per clock); the pixel's signal must have settled | reset ramp step; the counter counts down once per decision until the lock |
 | 131 | first edge that can lock, on the decision of the rising edge after edge 130 | the same, in the reset ramp |

@@ -192,6 +192,62 @@ Figures from `signoff sim` on the extracted core with the latch's schematic unle
   thresholds together, and that decides on which side of a ramp step each lands.
 - Fix: none. The row is met, and the remainder is the analog model's, which model_trip bounds.
 
+## Low-noise digital CDS
+Figures from `signoff sim` on the extracted core with the latch's schematic unless the entry says otherwise.
+The load is XCL (0.6 pF) on vout, with its bottom plate grounded by XSL when band is high. The column
+logic raises band at the start edge of a digital conversion, while az is still high, and lowers it at the
+start edge of an analog one.
+
+- Seen: noise bench, first cut with a transmission gate between vout and the load's top plate: the
+  output's time constant with the load in was 123 ns at tt but 40 ns at ss_cold (schematic).
+- Cause: vout sits at vaz, 0.85 V at ss_cold. There the lvt NMOS has 0.77 V of gate drive less the body
+  effect of its 0.85 V source, and the PMOS is below threshold, so the gate barely conducted.
+- Fix: the switch grounds the load's bottom plate instead, with the full supply as gate drive at every
+  vout level. The time constant is now 142, 146 and 137 ns at tt, ss_cold and ff_hot.
+
+- Seen: noise bench, analog terms after the load was drawn: the output's time constant with the load out
+  rose from 23.8 to 26.0 ns at tt (24.1 to 26.4 ns at ff_hot), and the analog noise fell from 208.2 to
+  205.1 uV at tt. On the schematic the change is 18.3 to 18.5 ns.
+- Cause: with the switch open, the bottom plate's own 9.4 fF to the substrate (8.4 fF of it the metal3
+  plate) stays on vout in series with the load. That plate, and not the switch, sets the cost.
+- Fix: none yet. A load on metal4 and metal5 (cap_mim_m3_2) would sit further from the substrate. Every
+  analog row that was run stays met, but the analog mode no longer has exactly its former bandwidth.
+
+- Seen: first layout of the band limit, fault ramp_beside_g1 no longer applied to layout/core.tcl.
+- Cause: the band limit's wires went in just before the PORTS section, which is the context of that patch.
+- Fix: they stand before the LEFT EDGE section. Every patch in tests/faults applies.
+
+- Seen: a new test found benches/startup.sp still instantiating the core without the band pin.
+- Cause: its core runs from vdd_core, so the search for the others' instance line missed it.
+- Fix: band tied to 0 there. tests/test_band.py checks every core and channel instance against the
+  subcircuits' ports.
+
+- Seen: azloop with the load in, 69 deg of phase margin at ss_cold against 93 deg at tt and ff_hot.
+- Cause: at ss_cold the auto-zero switch has 25 to 30 kOhm, and its pole with g2's 6 pF comes near the
+  crossover once the load has slowed vout.
+- Fix: none needed. The margin stays above the 60 deg that az_phase_margin asks, now held by the project's
+  row az_band_phase_margin.
+
+- Seen: noise bench, the band-in transient printed ramp_before and its siblings a second time, as ranges.
+- Cause: both transients used the same measure names.
+- Fix: the band-in measures carry the prefix band_.
+
+| figure | tt | ss_cold | ff_hot | bench, source |
+|---|---|---|---|---|
+| output time constant, band in (out) | 142 (26.0) ns | 146 (25.2) ns | 137 (26.4) ns | noise, extracted core |
+| dcds_uv (compare, column, latch terms) | 91.5 (71.7, 47.1, 15.2) uV | 87.5 (71.2, 43.1, 17.0) uV | 106.7 (87.4, 49.4, 18.6) uV | noise, extracted core |
+| same with the switch held open (fault bandlimit_open) | 182.2 uV | | 213.2 uV | noise, extracted core, patched copy |
+| analog noise, input_uv | 205.1 uV | 174.6 uV | 238.6 uV | noise, extracted core |
+| auto-zero phase margin, band in (out) | 93.1 (94.3) deg | 70.1 (89.3) deg | 93.4 (94.0) deg | azloop, schematic |
+| auto-zero phase margin, band in (out) | 92.8 (93.9) deg | 69.1 (87.4) deg | 93.1 (93.6) deg | azloop, extracted core |
+| 0.5 mV overdrive, band in, edge to settled output | 0.90 to 0.93 ns | 1.30 to 1.35 ns | 0.73 to 0.77 ns | overdrive_quiet, extracted core |
+| wrong decisions, band in | 0 | 0 | 0 | overdrive_quiet, extracted core |
+| dcds conversions in error (-2, 0, 50, 200 mV) | 0 | 0 | 0 | channel_dcds, extracted core |
+| dcds code error (-2, 0, 50, 200 mV) | -0.094, -0.003, -0.140, -0.027 mV | -0.211, -0.002, -0.271, 0.029 mV | 0.022, -0.003, -0.010, 0.191 mV | channel_dcds, extracted core |
+| dcds residual offset, 30 samples, range of mean -/+ 3 sigma | -0.0003 to 0.0034 mV | | | offset_dcds, extracted core |
+| column logic, failed checks, unknown outputs | 0, 0 | | | logic (Icarus), band checked |
+| core area, wiring | 25,519 um2, 1,112 fF | | | `signoff run signoff/core.toml`: DRC, LVS, sink_flat pass |
+
 ## Recorded runs
 Through `signoff sim` unless said otherwise. The runs above the line of the extracted core were made on
 the schematic, before the core was drawn; the others use the extracted core with the latch's schematic.
