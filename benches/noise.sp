@@ -98,8 +98,8 @@ set flicker_digital = "$&flicker"
 
 * BAND LIMIT IN
 * Digital CDS runs with the load on vout, so its compare, column and latch terms come from these runs.
-* The ramp steps at 1.4 us, seven time constants of the slower output after az opens, and the output is
-* read 2 us after the step.
+* The ramp steps at 1.4 us, about nine time constants of the slower output after az opens, and the
+* output is read 2 us after the step.
 alterparam band_in=1
 alterparam step=1.4u
 reset

@@ -196,22 +196,33 @@ Figures from `signoff sim` on the extracted core with the latch's schematic unle
 Figures from `signoff sim` on the extracted core with the latch's schematic unless the entry says otherwise.
 The load is XCL (0.6 pF) on vout, with its bottom plate grounded by XSL when band is high. The column
 logic raises band at the start edge of a digital conversion, while az is still high, and lowers it at the
-start edge of an analog one.
+start edge of an analog one. XSL moves only at those edges, with the auto-zero loop closed, so its charge
+goes into the loop and has 64 clocks to settle before az opens. Its Ron, about 1.5 kOhm from the gm/ID
+tables at VGS = VDD, is far below the 40 kOhm (vout's resistance times its own capacitance over the load)
+at which it would start to undo the load, and the measured time constants (table below) follow the load
+at every corner.
 
 - Seen: noise bench, first cut with a transmission gate between vout and the load's top plate: the
   output's time constant with the load in was 123 ns at tt but 40 ns at ss_cold (schematic).
 - Cause: vout sits at vaz, 0.85 V at ss_cold. There the lvt NMOS has 0.77 V of gate drive less the body
   effect of its 0.85 V source, and the PMOS is below threshold, so the gate barely conducted.
 - Fix: the switch grounds the load's bottom plate instead, with the full supply as gate drive at every
-  vout level. The time constant is now 142, 146 and 137 ns at tt, ss_cold and ff_hot.
+  vout level. The time constant is now 142, 146 and 137 ns at tt, ss_cold and ff_hot (extracted core).
 
 - Seen: noise bench, analog terms after the load was drawn: the output's time constant with the load out
   rose from 23.8 to 26.0 ns at tt (24.1 to 26.4 ns at ff_hot), and the analog noise fell from 208.2 to
-  205.1 uV at tt. On the schematic the change is 18.3 to 18.5 ns.
+  205.1 uV at tt. On the schematic the change is 18.3 to 18.5 ns. The channel bench at tt gives trip
+  errors of 0.158, 0.024 and 0.253 mV (-2 mV, dark, 200 mV) against -0.091, 0.024 and 0.004 mV from the
+  same bench on commit 83bf188, so the -2 mV and 200 mV conversions lock one ramp step later.
 - Cause: with the switch open, the bottom plate's own 9.4 fF to the substrate (8.4 fF of it the metal3
-  plate) stays on vout in series with the load. That plate, and not the switch, sets the cost.
-- Fix: none yet. A load on metal4 and metal5 (cap_mim_m3_2) would sit further from the substrate. Every
-  analog row that was run stays met, but the analog mode no longer has exactly its former bandwidth.
+  plate) stays on vout in series with the load. That plate, and not the switch, sets the cost. The extra
+  2.2 ns of lag moves the threshold by about 13 uV of g2 - g1 (27 uV at the input), and in the earlier
+  run those two locking edges had come less than that past it (g2 - g1 of -67 and -62 uV at the edge,
+  where the dark conversion locked at -7 uV).
+- Fix: none yet. trip_tt and trip stay met at tt, but the analog trip does move, against the aim of this
+  mode. A metal4 and metal5 load (cap_mim_m3_2) has about a quarter less plate capacitance to the
+  substrate, a 0.3 pF load would halve it and still leave dcds_noise near 135 uV at ff_hot, and a native
+  NMOS on the top plate would leave the bottom plate on vss. None of these was tried.
 
 - Seen: first layout of the band limit, fault ramp_beside_g1 no longer applied to layout/core.tcl.
 - Cause: the band limit's wires went in just before the PORTS section, which is the context of that patch.
@@ -236,7 +247,7 @@ start edge of an analog one.
 |---|---|---|---|---|
 | output time constant, band in (out) | 142 (26.0) ns | 146 (25.2) ns | 137 (26.4) ns | noise, extracted core |
 | dcds_uv (compare, column, latch terms) | 91.5 (71.7, 47.1, 15.2) uV | 87.5 (71.2, 43.1, 17.0) uV | 106.7 (87.4, 49.4, 18.6) uV | noise, extracted core |
-| same with the switch held open (fault bandlimit_open) | 182.2 uV | | 213.2 uV | noise, extracted core, patched copy |
+| same with the switch held open (fault bandlimit_open) | 183.2 uV | 182.2 uV | 213.2 uV | noise, extracted core, patched copy |
 | analog noise, input_uv | 205.1 uV | 174.6 uV | 238.6 uV | noise, extracted core |
 | auto-zero phase margin, band in (out) | 93.1 (94.3) deg | 70.1 (89.3) deg | 93.4 (94.0) deg | azloop, schematic |
 | auto-zero phase margin, band in (out) | 92.8 (93.9) deg | 69.1 (87.4) deg | 93.1 (93.6) deg | azloop, extracted core |
@@ -244,7 +255,9 @@ start edge of an analog one.
 | wrong decisions, band in | 0 | 0 | 0 | overdrive_quiet, extracted core |
 | dcds conversions in error (-2, 0, 50, 200 mV) | 0 | 0 | 0 | channel_dcds, extracted core |
 | dcds code error (-2, 0, 50, 200 mV) | -0.094, -0.003, -0.140, -0.027 mV | -0.211, -0.002, -0.271, 0.029 mV | 0.022, -0.003, -0.010, 0.191 mV | channel_dcds, extracted core |
-| dcds residual offset, 30 samples, range of mean -/+ 3 sigma | -0.0003 to 0.0034 mV | | | offset_dcds, extracted core |
+| dcds residual offset, 30 samples, mean -/+ 3 sigma | -0.0003, 0.0034 mV | -0.0014, 0.0032 mV | -0.0003, 0.0034 mV | offset_dcds, extracted core |
+| analog trip error (-2 mV, dark, 200 mV), band out | 0.158, 0.024, 0.253 mV | | | channel, extracted core |
+| model against transistors, digital CDS (codes) | 0.25 mV (45, 44) | 0 mV (30, 30) | 0.25 mV (57, 56) | model_dcds, extracted core; the model has no band limit |
 | column logic, failed checks, unknown outputs | 0, 0 | | | logic (Icarus), band checked |
 | core area, wiring | 25,519 um2, 1,112 fF | | | `signoff run signoff/core.toml`: DRC, LVS, sink_flat pass |
 
