@@ -85,12 +85,12 @@ module seq
     assign down = in_reset;
     assign finish = !start && digital && running && count == SIGNAL_LAST;
     assign reset_missed = !reset_locked;
+    assign signal_missed = !(locked || lock);
 
     // BAND LIMIT
     // The load follows the mode from the start edge, while az is still closed, so that its switch settles
     // inside auto-zero. It stays in after the conversion, until the next start.
     assign band = digital;
-    assign signal_missed = !(locked || lock);
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -213,7 +213,9 @@ at every corner.
   rose from 23.8 to 26.0 ns at tt (24.1 to 26.4 ns at ff_hot), and the analog noise fell from 208.2 to
   205.1 uV at tt. On the schematic the change is 18.3 to 18.5 ns. The channel bench at tt gives trip
   errors of 0.158, 0.024 and 0.253 mV (-2 mV, dark, 200 mV) against -0.091, 0.024 and 0.004 mV from the
-  same bench on commit 83bf188, so the -2 mV and 200 mV conversions lock one ramp step later.
+  same bench on commit 83bf188, so the -2 mV and 200 mV conversions lock one ramp step later. At ss_cold
+  all three lock one step later (0.036, 0.016, 0.051 mV against -0.21, -0.23, -0.20 mV in the README),
+  and at ff_hot none moves (0.301, 0.302, 0.502 mV).
 - Cause: with the switch open, the bottom plate's own 9.4 fF to the substrate (8.4 fF of it the metal3
   plate) stays on vout in series with the load. That plate, and not the switch, sets the cost. The extra
   2.2 ns of lag moves the threshold by about 13 uV of g2 - g1 (27 uV at the input), and in the earlier
@@ -256,7 +258,8 @@ at every corner.
 | dcds conversions in error (-2, 0, 50, 200 mV) | 0 | 0 | 0 | channel_dcds, extracted core |
 | dcds code error (-2, 0, 50, 200 mV) | -0.094, -0.003, -0.140, -0.027 mV | -0.211, -0.002, -0.271, 0.029 mV | 0.022, -0.003, -0.010, 0.191 mV | channel_dcds, extracted core |
 | dcds residual offset, 30 samples, mean -/+ 3 sigma | -0.0003, 0.0034 mV | -0.0014, 0.0032 mV | -0.0003, 0.0034 mV | offset_dcds, extracted core |
-| analog trip error (-2 mV, dark, 200 mV), band out | 0.158, 0.024, 0.253 mV | | | channel, extracted core |
+| analog trip error (-2 mV, dark, 200 mV), band out | 0.158, 0.024, 0.253 mV | 0.036, 0.016, 0.051 mV | 0.301, 0.302, 0.502 mV | channel, extracted core |
+| column's digital part: violations, setup and hold slack | 0, 0.651 ns, 0.184 ns | | | flow (OpenROAD), the same as on commit 83bf188 but for 0.001 ns of hold |
 | model against transistors, digital CDS (codes) | 0.25 mV (45, 44) | 0 mV (30, 30) | 0.25 mV (57, 56) | model_dcds, extracted core; the model has no band limit |
 | column logic, failed checks, unknown outputs | 0, 0 | | | logic (Icarus), band checked |
 | core area, wiring | 25,519 um2, 1,112 fF | | | `signoff run signoff/core.toml`: DRC, LVS, sink_flat pass |
