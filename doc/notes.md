@@ -214,17 +214,17 @@ at every corner.
   205.1 uV at tt. On the schematic the change is 18.3 to 18.5 ns. The channel bench at tt gives trip
   errors of 0.158, 0.024 and 0.253 mV (-2 mV, dark, 200 mV) against -0.091, 0.024 and 0.004 mV from the
   same bench on commit 83bf188, so the -2 mV and 200 mV conversions lock one ramp step later. At ss_cold
-  all three lock one step later (0.036, 0.016, 0.051 mV against -0.21, -0.23, -0.20 mV in the README),
+  all three lock one step later (0.036, 0.016, 0.051 mV against -0.214, -0.235, -0.199 mV on 83bf188),
   and at ff_hot none moves (0.301, 0.302, 0.502 mV).
 - Cause: with the switch open, the bottom plate's own 9.4 fF to the substrate (8.4 fF of it the metal3
   plate) stays on vout in series with the load. That plate, and not the switch, sets the cost. The extra
   2.2 ns of lag moves the threshold by about 13 uV of g2 - g1 (27 uV at the input), and in the earlier
   run those two locking edges had come less than that past it (g2 - g1 of -67 and -62 uV at the edge,
   where the dark conversion locked at -7 uV).
-- Fix: none yet. trip_tt and trip stay met at tt, but the analog trip does move, against the aim of this
-  mode. A metal4 and metal5 load (cap_mim_m3_2) has about a quarter less plate capacitance to the
-  substrate, a 0.3 pF load would halve it and still leave dcds_noise near 135 uV at ff_hot, and a native
-  NMOS on the top plate would leave the bottom plate on vss. None of these was tried.
+- Fix: none yet. trip_tt and trip stay met at the three corners, but the analog trip does move, against
+  the aim of this mode. A metal4 and metal5 load (cap_mim_m3_2) has about a quarter less plate capacitance
+  to the substrate, a 0.3 pF load would halve it and still leave dcds_noise near 135 uV at ff_hot, and a
+  native NMOS on the top plate would leave the bottom plate on vss. None of these was tried.
 
 - Seen: first layout of the band limit, fault ramp_beside_g1 no longer applied to layout/core.tcl.
 - Cause: the band limit's wires went in just before the PORTS section, which is the context of that patch.
