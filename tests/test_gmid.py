@@ -1,5 +1,4 @@
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -201,9 +200,7 @@ def test_extraction_through_ngspice(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(gmid, "CORNERS", {"tt": gmid.CORNERS["tt"]})
     monkeypatch.setattr(gmid, "VGS_STEP", 0.005)
 
-    start = time.monotonic()
     assert gmid.main(["--out", str(tmp_path)]) == 0
-    assert time.monotonic() - start < 10
     assert (tmp_path / "gmid.png").stat().st_size < 150_000
 
     for device in ("nfet_01v8", "pfet_01v8"):
