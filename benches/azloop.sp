@@ -16,7 +16,8 @@ vramp ramp 0 0.9
 * through its switch from outside the loop. With vout = A (g1 - g2) and g2 = B vout, the return ratio
 * is A B = g2 / (g1 - g2), read with the loop closed and loaded as in the channel.
 xcore vdd 0 iref col ramp az vaz vout core
-xlatch vdd 0 vaz vout clk en dec latch
+xreference vdd 0 vout az ref reference
+xlatch vdd 0 ref vout clk en dec latch
 vtest test 0 dc 0 ac 1
 ctest test vaz 1
 vaz az 0 {vdd}

@@ -29,7 +29,7 @@ cdec dec 0 5f
 .tran 0.1n 1500n 0 2n
 
 .control
-save v(dec) v(vdd) v(xchannel.vaz) v(xchannel.vout)
+save v(dec) v(vdd) v(xchannel.ref) v(xchannel.vout)
 
 * THRESHOLD
 let low = -10m
@@ -56,7 +56,7 @@ alterparam threshold = $&level
 alterparam enable = 1
 reset
 tran 0.1n 1500n 0 2n
-let pins = v(xchannel.vaz) - v(xchannel.vout)
+let pins = v(xchannel.ref) - v(xchannel.vout)
 let running_mv = 0
 let edge = 999.9n
 repeat 25
@@ -70,7 +70,7 @@ set running = "$&running_mv"
 alterparam enable = 0
 reset
 tran 0.1n 1500n 0 2n
-let pins = v(xchannel.vaz) - v(xchannel.vout)
+let pins = v(xchannel.ref) - v(xchannel.vout)
 let gated_mv = 0
 let edge = 999.9n
 repeat 25

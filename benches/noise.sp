@@ -20,7 +20,8 @@ rramp ramp_src ramp 500 noisy=0
 
 * CHANNEL
 xcore vdd 0 iref col ramp az vaz vout core
-xlatch vdd 0 vaz vout clk en dec latch
+xreference vdd 0 vout az ref reference
+xlatch vdd 0 ref vout clk en dec latch
 vclk clk 0 0
 ven en 0 0
 cdec dec 0 5f
@@ -93,6 +94,10 @@ let weight = 2 - (sin(2*pi*f_high*hold_digital) - sin(2*pi*f_low*hold_digital))/
 let flicker = mean(density*weight*width)*bins
 set flicker_digital = "$&flicker"
 
+* REFERENCE SAMPLE
+* What ref - vout holds when az opens, the sample switch's kT/C on the latch's reference.
+noise v(ref, vout) vramp dec 20 $&low_hz $&high_hz
+
 * COMPARE MODE
 run
 meas tran ramp_before find v(ramp) at=390n
@@ -120,11 +125,12 @@ let compare_uv = 1e6*sqrt(white^2/(4*tau))/attenuation
 let flicker_uv = 1e6*sqrt($flicker_analog)/attenuation
 let column_uv = 1e6*sqrt(2)*noise6.onoise_total
 let latch_input_uv = 1e6*noise8.onoise_total/(gain*attenuation)
-let input_uv = sqrt(az_sample_uv^2 + compare_uv^2 + flicker_uv^2 + column_uv^2 + latch_input_uv^2)
+let reference_uv = 1e6*noise12.onoise_total/(gain*attenuation)
+let input_uv = sqrt(az_sample_uv^2 + compare_uv^2 + flicker_uv^2 + column_uv^2 + latch_input_uv^2 + reference_uv^2)
 
 * DIGITAL CDS
-* The auto-zero sample is common to both decisions and cancels. The compare, latch and column terms are
-* drawn once at each of the two decisions, and column_uv already holds two samples.
+* The auto-zero and reference samples are common to both decisions and cancel. The compare, latch and
+* column terms are drawn once at each of the two decisions, and column_uv already holds two samples.
 let dcds_compare_uv = sqrt(2)*compare_uv
 let dcds_flicker_uv = 1e6*sqrt($flicker_digital)/attenuation
 let dcds_column_uv = column_uv
@@ -133,6 +139,6 @@ let dcds_uv = sqrt(dcds_compare_uv^2 + dcds_flicker_uv^2 + dcds_column_uv^2 + dc
 
 let tracking = $tracking
 print white tracking attenuation gain tau
-print az_sample_uv compare_uv flicker_uv column_uv latch_input_uv input_uv
+print az_sample_uv compare_uv flicker_uv column_uv latch_input_uv reference_uv input_uv
 print dcds_compare_uv dcds_flicker_uv dcds_column_uv dcds_latch_uv dcds_uv
 .endc

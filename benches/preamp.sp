@@ -20,7 +20,8 @@ rramp ramp_src ramp 500
 * CHANNEL
 * As in the channel, with the latch idle as its load.
 xcore vdd 0 iref col ramp az vaz vout core
-xlatch vdd 0 vaz vout clk en dec latch
+xreference vdd 0 vout az ref reference
+xlatch vdd 0 ref vout clk en dec latch
 vclk clk 0 0
 ven en 0 0
 cdec dec 0 5f

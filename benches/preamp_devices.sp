@@ -12,7 +12,8 @@ vaz az 0 {vdd}
 vramp ramp 0 0.9
 
 xcore vdd 0 iref col ramp az vaz vout core
-xlatch vdd 0 vaz vout clk en dec latch
+xreference vdd 0 vout az ref reference
+xlatch vdd 0 ref vout clk en dec latch
 vclk clk 0 0
 ven en 0 0
 cdec dec 0 5f

@@ -24,8 +24,9 @@ rramp ramp_src ramp 500
 * CHANNEL
 * seq holds az high and the latch disabled from reset until start, as here.
 xcore vdd_core 0 iref col ramp az vaz vout core
-xlatch vdd 0 vaz vout clk en dec latch
-xwires vaz vout 0 core_latch_wires
+xreference vdd 0 vout az ref reference
+xlatch vdd 0 ref vout clk en dec latch
+xwires vout 0 core_latch_wires
 vclk clk 0 0
 ven en 0 0
 cdec dec 0 5f

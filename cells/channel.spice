@@ -1,15 +1,16 @@
 .subckt channel vdd vss iref col ramp az clk en dec
 xcore vdd vss iref col ramp az vaz vout core
-xlatch vdd vss vaz vout clk en dec latch
-xwires vaz vout vss core_latch_wires
+xreference vdd vss vout az ref reference
+xlatch vdd vss ref vout clk en dec latch
+xwires vout vss core_latch_wires
 .ends
 
 * WIRE LOADS
-* Runs between the core and the latch.
-.subckt core_latch_wires vaz vout vss
-Cw_vaz vaz vss 15f   $ wire-load estimate
+* The run of vout from the core to the reference and the latch, which sit side by side.
+.subckt core_latch_wires vout vss
 Cw_vout vout vss 10f   $ wire-load estimate
 .ends
 
 .include core.spice
+.include reference.spice
 .include latch.spice

@@ -4,11 +4,12 @@
 * inn comes from the preamplifier output (about 350 kOhm and 50 fF), so inp first passes a copy of that
 * source and then a section equal to that of inn. Both gates then see the same source from the first
 * 100 ps of an evaluation to the next edge, which a single section of equal time constant could not give
-* (it left up to 1.4 mV of kickback residue on the gates at ss_cold).
+* (it left up to 1.4 mV of kickback residue on the gates at ss_cold). inp is the held reference, which
+* carries no current, so the caps of its sections return to vdd and move with the supply as it does.
 XRC inp copy vss sky130_fd_pr__res_high_po w=0.35 l=355   $ 354 kOhm, the preamplifier's output resistance
-XCC copy vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85   $ 50 fF, its output node
+XCC copy vdd sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85   $ 50 fF, its output node
 XRP copy gate_p vss sky130_fd_pr__res_high_po w=0.35 l=50   $ 51 kOhm, as XRN
-XCP gate_p vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6   $ 76 fF, as XCN
+XCP gate_p vdd sky130_fd_pr__cap_mim_m3_1 w=6 l=6   $ 76 fF, as XCN
 XRN inn gate_n vss sky130_fd_pr__res_high_po w=0.35 l=50   $ 51 kOhm, the most the 30 ns lag allows, holds vout's own 50 fF off the gate for 1.5 ns
 XCN gate_n vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6   $ 76 fF for kT/C, adds (350 + 51) kOhm x 76 fF = 30 ns of lag
 

@@ -84,19 +84,21 @@ raz az_src az 1k
 vramp ramp_src 0 PWL(0 0.9 400n 0.9 401n 0.9004 700n 0.9004 701n 0.8996 1000n 0.8996 1001n 0.8796)
 rramp ramp_src ramp 500
 xcore vdd 0 iref col ramp az vaz vout core
-xlatch vdd 0 vaz vout clk en dec latch
+xreference vdd 0 vout az ref reference
+xlatch vdd 0 ref vout clk en dec latch
 vclk clk 0 0
 ven en 0 0
 cdec dec 0 5f
 .tran 0.1n 3000n 0 1n
 .control
-save v(vout) v(vaz) v(col) v(xcore.g1) v(xcore.g2)
+save v(vout) v(vaz) v(ref) v(col) v(xcore.g1) v(xcore.g2)
 run
 let difference = v(xcore.g2) - v(xcore.g1)
 meas tran vaz_v find v(vaz) at=90n
 meas tran vout_az find v(vout) at=90n
 meas tran diff_az find difference at=90n
 meas tran vout_released find v(vout) at=390n
+meas tran ref_released find v(ref) at=390n
 meas tran diff_released find difference at=390n
 meas tran out_a find v(vout) at=690n
 meas tran out_b find v(vout) at=990n
@@ -111,10 +113,52 @@ meas tran col_late find v(col) at=1060n
 meas tran diff_low find difference at=1700n
 meas tran diff_hold find difference at=3000n
 meas tran out_high find v(vout) at=1700n
-print vaz_v vout_az diff_az vout_released diff_released out_a out_b diff_a diff_b crossing
+print vaz_v vout_az diff_az vout_released ref_released diff_released out_a out_b diff_a diff_b crossing
 print col_before col_early col_late diff_low diff_hold out_high
 .endc
 """
+
+# SUPPLY
+# az opens at 100 ns with the clock stopped, and the supply steps 10 mV up at 400 ns. The pixel has a
+# supply of its own. vout and ref are read before the step and 1 us after it.
+SUPPLY_STEP_V = 0.010
+SUPPLY = """
+.include {root}/benches/pixel.inc
+vdd vdd 0 PWL(0 {{vdd}} 400n {{vdd}} 401n {{vdd+{step}}})
+iref vdd iref 1u
+rref vdd iref 100meg
+vpix vpix 0 {{vdd}}
+vfd fd 0 {{vdd-0.1}}
+xpixel vpix fd col pixel
+vaz az_src 0 PWL(0 {{vdd}} 100n {{vdd}} 100.2n 0)
+raz az_src az 1k
+vramp ramp 0 0.9
+xcore vdd 0 iref col ramp az vaz vout core
+xreference vdd 0 vout az ref reference
+xlatch vdd 0 ref vout clk en dec latch
+vclk clk 0 0
+ven en 0 0
+cdec dec 0 5f
+.tran 0.1n 1400n 0 1n
+.control
+save v(vout) v(ref)
+run
+meas tran out_quiet find v(vout) at=390n
+meas tran out_stepped find v(vout) at=1390n
+meas tran ref_quiet find v(ref) at=390n
+meas tran ref_stepped find v(ref) at=1390n
+print out_quiet out_stepped ref_quiet ref_stepped
+.endc
+"""
+
+
+def fit_supply(f):
+    """vout and ref against VDD, each from the settled change over the step."""
+    return {
+        "out_supply": (f["out_stepped"] - f["out_quiet"]) / SUPPLY_STEP_V,
+        "reference_supply": (f["ref_stepped"] - f["ref_quiet"]) / SUPPLY_STEP_V,
+    }
+
 
 # INPUT DIVIDER
 # vout is held by the testbench, so that no Miller charge reaches g2 and both steps see the same
@@ -172,7 +216,8 @@ raz az_src az 1k
 vramp ramp_src 0 PWL({ramp})
 rramp ramp_src ramp 500
 xcore vdd 0 iref col ramp az vaz vout core
-xlatch vdd 0 vaz vout clk en dec latch
+xreference vdd 0 vout az ref reference
+xlatch vdd 0 ref vout clk en dec latch
 vclk clk 0 0
 ven en 0 0
 cdec dec 0 5f
@@ -261,7 +306,7 @@ print gate_low gate_high gate_crossing dec_start flip
 """
 
 # KICKBACK
-# The ramp holds the input near the threshold and en rises at 1290 ns. vaz - vout is read just before 25
+# The ramp holds the input near the threshold and en rises at 1290 ns. ref - vout is read just before 25
 # rising clock edges from the 40th with the latch gated, and 25 from the 75th with it running.
 KICKBACK_GATED = 40
 KICKBACK_RUNNING = 75
@@ -281,13 +326,14 @@ ren en_src en 1k
 vramp ramp_src 0 PWL(0 0.9 300n 0.9 301n {ramp})
 rramp ramp_src ramp 500
 xcore vdd 0 iref col ramp az vaz vout core
-xlatch vdd 0 vaz vout clk en dec latch
+xreference vdd 0 vout az ref reference
+xlatch vdd 0 ref vout clk en dec latch
 cdec dec 0 5f
 .tran 0.1n 2000n 0 2n
 .control
-save v(vaz) v(vout)
+save v(ref) v(vout)
 run
-let pins = v(vaz) - v(vout)
+let pins = v(ref) - v(vout)
 let gated = 0
 let running = 0
 let edge = {gated}n
@@ -366,6 +412,7 @@ def fit_preamp(f):
         "az_offset_mv": 1000 * (f["vout_az"] - f["vaz_v"]),
         "injection_mv": 1000 * (f["diff_released"] - f["diff_az"]),
         "released_mv": 1000 * (f["vout_released"] - f["vaz_v"]),
+        "reference_mv": 1000 * (f["ref_released"] - f["vaz_v"]),
         "released_gates_mv": 1000 * f["diff_released"],
         "out_high_v": f["out_high"],
         "leak_uv_per_us": 1e6 * leak,
@@ -380,12 +427,15 @@ def fit_blocks(folder, env):
 
     # PREAMPLIFIER AND DIVIDER
     preamp = simulate(folder, env, "preamp", PREAMP.format(root=ROOT), [
-        "vaz_v", "vout_az", "diff_az", "vout_released", "diff_released", "out_a", "out_b", "diff_a",
+        "vaz_v", "vout_az", "diff_az", "vout_released", "ref_released", "diff_released", "out_a", "out_b", "diff_a",
         "diff_b", "crossing", "col_before", "col_early", "col_late", "diff_low", "diff_hold", "out_high"])
     params = fit_preamp(preamp)
     divider = simulate(folder, env, "divider", DIVIDER.format(root=ROOT), [
         "g2_ramp_before", "g2_ramp_after", "col_ramp_before", "col_ramp_after", "g2_pixel_after", "col_pixel_after"])
     params.update(fit_divider(divider))
+    supply = simulate(folder, env, "supply", SUPPLY.format(root=ROOT, step=SUPPLY_STEP_V),
+                      ["out_quiet", "out_stepped", "ref_quiet", "ref_stepped"])
+    params.update(fit_supply(supply))
 
     # APPROACH
     params["vdd"] = vdd
@@ -455,6 +505,11 @@ def fitted_figures(params, model):
         "latch_offset_mv": params["latch_offset_mv"],
         "lag_ns": params["latch_tau_ns"],
         "kickback_mv": params["kickback_mv"],
+        "reference_mv": params["reference_mv"],
+        "out_supply": params["out_supply"],
+        "reference_supply": params["reference_supply"],
+        "supply_uv_per_mv": 1000 * channel.supply_shift_mv(model, 1.0),
+        "supply_db": channel.supply_rejection_db(model),
         "static_trip_mv": channel.static_trip_mv(model),
     }
 

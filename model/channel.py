@@ -38,8 +38,11 @@ class Parameters:
     col_tau_ns: float  # decay of that jump through the pixel's output resistance
     latch_offset_mv: float  # inp - inn at the gates where the latch flips
     latch_tau_ns: float  # lag of gate_n behind inn
-    kickback_mv: float  # mean of vaz - vout at the clock edges, clock running less gated
+    kickback_mv: float  # mean of ref - vout at the clock edges, clock running less gated
     vdd: float
+    reference_mv: float  # ref - vaz once az has opened, the level the latch holds vout against
+    out_supply: float  # V/V, vout against VDD with g1 and g2 held
+    reference_supply: float  # V/V, ref against VDD
 
 
 def from_dict(data, source):
@@ -85,8 +88,19 @@ def released_output_mv(az_offset_mv, injection_mv, gain):
 
 
 def latch_threshold_mv(latch_offset_mv, kickback_mv):
-    """vaz - vout in mV, without the clock's kickback, at which the latch flips."""
+    """ref - vout in mV, without the clock's kickback, at which the latch flips."""
     return latch_offset_mv - kickback_mv
+
+
+# SUPPLY
+def supply_shift_mv(p, supply_mv):
+    """Trip shift in mV at the ramp for a supply step after auto-zero: what vout follows of it and ref does not."""
+    return (p.out_supply - p.reference_supply) * supply_mv / p.gain / p.a_ramp
+
+
+def supply_rejection_db(p):
+    """20 log10 of one supply mV over the trip shift that it gives."""
+    return 20 * math.log10(1 / abs(supply_shift_mv(p, 1.0)))
 
 
 # COLUMN
@@ -109,7 +123,7 @@ def sink_column_error_mv(signal_mv, pixel_rout_kohm, sink_rout_mohm):
 # Each is the shift of one decision, referred to the ramp. Both decisions of a digital CDS conversion
 # approach the same threshold from the same side at the same slope, so all of these cancel in its code.
 def loop_offset_mv(p):
-    return p.az_offset_mv / p.gain / p.a_ramp
+    return (p.az_offset_mv - p.reference_mv) / p.gain / p.a_ramp
 
 
 def injection_offset_mv(p):
@@ -213,13 +227,15 @@ def settle(state, target, dt_ns, tau_ns):
 
 
 # TIME DOMAIN
-def decisions(p, ramp_mv, pixel_mv, first_edge, last_edge, dt_ns=0.05):
+def decisions(p, ramp_mv, pixel_mv, first_edge, last_edge, dt_ns=0.05, supply_mv=None):
     """Yields (edge, ramp level in mV, crossed) at each rising edge R(first_edge) to R(last_edge).
 
     az opens at N(first_edge). ramp_mv(edge) is the ramp after the step at N(edge) and pixel_mv(edge) the
-    pixel's drop below its level at auto-zero, both against the auto-zero level.
+    pixel's drop below its level at auto-zero, both against the auto-zero level. supply_mv(edge) is the
+    supply's change since auto-zero, settled by the decision of that edge.
     """
     vout_released = p.vaz_v + (released_output_mv(p.az_offset_mv, p.injection_mv, p.gain) + p.recovery_mv) / 1000
+    reference_released = p.vaz_v + p.reference_mv / 1000
     threshold = latch_threshold_mv(p.latch_offset_mv, p.kickback_mv) / 1000
 
     vout, gate, col = vout_released, vout_released, 0.0
@@ -232,6 +248,9 @@ def decisions(p, ramp_mv, pixel_mv, first_edge, last_edge, dt_ns=0.05):
         col += p.col_coupling * (ramp - ramp_before)
         ramp_before = ramp
         swing = pixel_mv(edge) / 1000
+        supply = 0.0 if supply_mv is None else supply_mv(edge) / 1000
+        vout_quiet = vout_released + p.out_supply * supply
+        reference = reference_released + p.reference_supply * supply
 
         # falling edge to rising edge, then on to the next falling edge
         for end, decide in ((rising_ns(edge), True), (falling_ns(edge + 1) + timing.RAMP_EDGE_NS / 2, False)):
@@ -241,42 +260,43 @@ def decisions(p, ramp_mv, pixel_mv, first_edge, last_edge, dt_ns=0.05):
                 col = col * math.exp(-dt / p.col_tau_ns)
                 drift = leak_drift_mv(p.leak_uv_per_us, time - start) / 1000
                 difference = p.a_ramp * ramp - p.a_pix * swing + p.a_pix * col + drift
-                target = min(max(vout_released - p.gain * difference, 0.0), p.out_high_v)
+                target = min(max(vout_quiet - p.gain * difference, 0.0), p.out_high_v)
                 vout = settle(vout, target, dt, p.tau_ns)
                 gate = settle(gate, vout, dt, p.latch_tau_ns)
             if decide:
-                yield edge, ramp * 1000, p.vaz_v - gate > threshold
+                yield edge, ramp * 1000, reference - gate > threshold
 
 
 # ANALOG CDS
-def convert(p, swing_mv, step_mv, dt_ns=0.05, last_edge=None):
+def convert(p, swing_mv, step_mv, dt_ns=0.05, last_edge=None, supply_mv=0.0):
     """One analog CDS conversion in the time domain, from the opening of az to the locked decision.
 
-    Returns (trip error in mV, decided edge), or (None, None) with no lock before last_edge.
+    supply_mv is a supply step that has settled when az opens. Returns (trip error in mV, decided edge),
+    or (None, None) with no lock before last_edge.
     """
     if last_edge is None:
         last_edge = min(ideal_edge(swing_mv, step_mv) + 200, timing.LAST - 1)
     crossed_last = False
     for edge, ramp, crossed in decisions(p, lambda edge: ramp_level_mv(edge, step_mv),
                                          lambda edge: swing_mv if edge >= TRANSFER else 0.0,
-                                         timing.AUTOZERO, last_edge, dt_ns):
+                                         timing.AUTOZERO, last_edge, dt_ns, lambda edge: supply_mv):
         if edge >= LOCK_FIRST and crossed and not crossed_last:
             return ramp - swing_mv, edge
         crossed_last = crossed
     return None, None
 
 
-def threshold_mv(p, swing_mv, step_mv, iterations=8):
+def threshold_mv(p, swing_mv, step_mv, iterations=8, supply_mv=0.0):
     """Ramp excess over the swing in mV at which the model decides, found between the steps by shifting the swing."""
-    error, edge = convert(p, swing_mv, step_mv)
+    error, edge = convert(p, swing_mv, step_mv, supply_mv=supply_mv)
     if edge is None:
         raise ValueError(f"the model locked no decision at a swing of {swing_mv} mV")
     low, high = 0.0, step_mv
-    if convert(p, swing_mv + high, step_mv)[1] == edge:
+    if convert(p, swing_mv + high, step_mv, supply_mv=supply_mv)[1] == edge:
         raise ValueError("the decision did not move with a swing one step larger")
     for _ in range(iterations):
         middle = (low + high) / 2
-        if convert(p, swing_mv + middle, step_mv)[1] == edge:
+        if convert(p, swing_mv + middle, step_mv, supply_mv=supply_mv)[1] == edge:
             low = middle
         else:
             high = middle
@@ -294,18 +314,20 @@ class DigitalConversion:
     code_error_mv: float | None  # code x step less the column swing, with neither flag set
 
 
-def convert_digital(p, swing_mv, step_mv, dt_ns=0.05, reset_mv=0.0):
+def convert_digital(p, swing_mv, step_mv, dt_ns=0.05, reset_mv=0.0, supply_mv=0.0):
     """One digital CDS conversion in the time domain: reset ramp, return, transfer, signal ramp.
 
     swing_mv is the column's drop at the transfer, and reset_mv a drop of the column between auto-zero and
-    the reset ramp (zero in normal operation), both against the level sampled at auto-zero.
+    the reset ramp (zero in normal operation), both against the level sampled at auto-zero. supply_mv is
+    a supply step between the two ramps, settled from the ramp's return.
     """
     windows = [(timing.RESET_STEP, timing.RESET_END - 1), (timing.SIGNAL_STEP, timing.DCDS_LAST - 1)]
     locks = [None, None]
     crossed_last = resting = False
     steps = decisions(p, lambda edge: dcds_ramp_level_mv(edge, step_mv),
                       lambda edge: reset_mv + swing_mv if edge >= DCDS_TRANSFER else reset_mv,
-                      timing.DCDS_AUTOZERO, timing.DCDS_LAST - 1, dt_ns)
+                      timing.DCDS_AUTOZERO, timing.DCDS_LAST - 1, dt_ns,
+                      lambda edge: supply_mv if edge >= timing.RESET_END else 0.0)
     for edge, _, crossed in steps:
         # The latch rests from the edge after a lock to the ramp's return, and dec holds its last decision.
         if edge == timing.RESET_END:

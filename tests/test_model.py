@@ -18,7 +18,8 @@ import timing  # noqa: E402
 IDEAL = channel.Parameters(
     gain=100.0, tau_ns=0.01, a_ramp=0.5, a_pix=0.5, vaz_v=0.8, az_offset_mv=0.0, injection_mv=0.0,
     out_high_v=1.5, recovery_mv=0.0, leak_uv_per_us=0.0, col_coupling=0.0, col_tau_ns=90.0,
-    latch_offset_mv=0.0, latch_tau_ns=0.01, kickback_mv=0.0, vdd=1.8)
+    latch_offset_mv=0.0, latch_tau_ns=0.01, kickback_mv=0.0, vdd=1.8, reference_mv=0.0, out_supply=1.0,
+    reference_supply=1.0)
 
 
 def write(tmp_path, data):
@@ -82,6 +83,34 @@ def test_static_trip():
                             latch_offset_mv=1.0, kickback_mv=-0.3)
     # (1.3 - 6.0 + 5.5) / 50 / 0.5
     assert channel.static_trip_mv(p) == pytest.approx(0.032)
+
+
+def test_reference_level_takes_the_loop_offset_out():
+    # ref holds vout's own level at the end of auto-zero, so the loop's offset no longer reaches the trip
+    p = dataclasses.replace(IDEAL, gain=50.0, az_offset_mv=-1.0, reference_mv=-1.0)
+    assert channel.loop_offset_mv(p) == pytest.approx(0.0)
+    assert channel.loop_offset_mv(dataclasses.replace(p, reference_mv=0.0)) == pytest.approx(-0.04)
+
+
+# SUPPLY
+def test_supply_shift():
+    # vout follows 1.08 of the step and ref 0.98: 0.1 x 10 mV / 50 / 0.5 = 0.04 mV
+    p = dataclasses.replace(IDEAL, gain=50.0, out_supply=1.08, reference_supply=0.98)
+    assert channel.supply_shift_mv(p, 10.0) == pytest.approx(0.04)
+    assert channel.supply_rejection_db(p) == pytest.approx(20 * math.log10(250.0))
+
+
+def test_supply_step_moves_the_trip_by_the_equation():
+    # a reference that follows nothing of the supply: 10 mV x 1 / 100 / 0.5 = 0.2 mV
+    p = dataclasses.replace(IDEAL, latch_offset_mv=15.0, reference_supply=0.0)
+    quiet = channel.threshold_mv(p, 10.1, 0.25, iterations=12)
+    stepped = channel.threshold_mv(p, 10.1, 0.25, iterations=12, supply_mv=10.0)
+    assert stepped - quiet == pytest.approx(channel.supply_shift_mv(p, 10.0), abs=2e-4)
+
+
+def test_supply_that_the_reference_follows_leaves_the_trip():
+    quiet = channel.convert(IDEAL, 10.1, 0.25)
+    assert channel.convert(IDEAL, 10.1, 0.25, supply_mv=10.0) == quiet
 
 
 def test_column_terms():

@@ -16,7 +16,8 @@ def preamp_figures(gain=50.0, col_coupling=0.4, col_tau_ns=90.0, leak_v_per_us=2
     """Figures that a preamplifier run with known parameters would print."""
     jump = col_coupling * -0.020
     return {
-        "vaz_v": 0.8, "vout_az": 0.7996, "diff_az": -0.4e-3, "vout_released": 0.794, "diff_released": -0.3e-3,
+        "vaz_v": 0.8, "vout_az": 0.7996, "diff_az": -0.4e-3, "vout_released": 0.794, "ref_released": 0.7995,
+        "diff_released": -0.3e-3,
         "diff_a": -0.1e-3, "diff_b": -0.5e-3, "out_a": 0.79, "out_b": 0.79 + gain * 0.4e-3,
         "crossing": 726.4e-9,
         "col_before": 0.9, "col_early": 0.9 + jump * math.exp(-10 / col_tau_ns),
@@ -34,6 +35,13 @@ def test_preamp_fit_recovers_known_parameters():
     assert fitted["leak_uv_per_us"] == pytest.approx(2.0)
     assert fitted["injection_mv"] == pytest.approx(0.1)
     assert fitted["az_offset_mv"] == pytest.approx(-0.4)
+    assert fitted["reference_mv"] == pytest.approx(-0.5)
+
+
+def test_supply_fit():
+    fitted = bench.fit_supply({"out_quiet": 0.79, "out_stepped": 0.80340, "ref_quiet": 0.7995, "ref_stepped": 0.80904})
+    assert fitted["out_supply"] == pytest.approx(1.34)
+    assert fitted["reference_supply"] == pytest.approx(0.954)
 
 
 def test_preamp_fit_refuses_a_column_that_does_not_decay():

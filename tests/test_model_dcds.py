@@ -24,7 +24,7 @@ TT = channel.Parameters(
     gain=56.0894, tau_ns=25.3741, a_ramp=0.494932, a_pix=0.494849, vaz_v=0.792644, az_offset_mv=-0.3819,
     injection_mv=0.107474, out_high_v=1.330632, recovery_mv=5.51218, leak_uv_per_us=2.14231,
     col_coupling=0.431178, col_tau_ns=88.7767, latch_offset_mv=0.942383, latch_tau_ns=5.8722,
-    kickback_mv=-0.315287, vdd=1.8)
+    kickback_mv=-0.315287, vdd=1.8, reference_mv=0.0, out_supply=1.07757, reference_supply=0.0479)
 
 
 def digital(p, swing_mv, **options):
@@ -63,6 +63,20 @@ def test_ideal_digital_conversion():
 def test_offsets_cancel_in_the_code(offsets):
     p = dataclasses.replace(OFFSET, **offsets)
     assert digital(p, 10.0).code_error_mv == pytest.approx(0.0, abs=1e-9)
+
+
+def test_supply_step_between_the_ramps_stays_in_the_code():
+    # 10 mV that ref does not follow is 0.2 mV at the ramp, close to one step at a latch offset of 0.1 mV
+    p = dataclasses.replace(OFFSET, reference_supply=0.0, latch_offset_mv=2.5)
+    quiet = digital(p, 10.0)
+    stepped = digital(p, 10.0, supply_mv=10.0)
+    assert stepped.reset_edge == quiet.reset_edge
+    assert stepped.code - quiet.code == 1
+    assert channel.supply_shift_mv(p, 10.0) == pytest.approx(0.2)
+
+
+def test_supply_step_that_the_reference_follows_cancels():
+    assert digital(OFFSET, 10.0, supply_mv=10.0) == digital(OFFSET, 10.0)
 
 
 def test_the_same_offset_stays_in_the_analog_trip():
