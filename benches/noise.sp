@@ -95,8 +95,9 @@ let flicker = mean(density*weight*width)*bins
 set flicker_digital = "$&flicker"
 
 * REFERENCE SAMPLE
-* What ref - vout holds when az opens, the sample switch's kT/C on the latch's reference.
-noise v(ref, vout) vramp dec 20 $&low_hz $&high_hz
+* What ref holds when az opens: the sample switch's kT/C and vout's noise through the switch. Read
+* against vout, it would also count vout's noise above the switch's band, which nothing holds.
+noise v(ref) vramp dec 20 $&low_hz $&high_hz
 
 * COMPARE MODE
 run

@@ -111,6 +111,8 @@ repeat 3
       let slot = 2 * {$store}.pass + ramp_index
       let level_at = 0
       let level_before = 0
+      let pins_at = 0
+      let pins_before = 0
       meas tran level_at find v(ramp) at=$&edge
       meas tran level_before find v(ramp) at=$&before
       meas tran pins_at find pins at=$&edge
@@ -119,7 +121,7 @@ repeat 3
       let {$store}.level_low[slot] = level_before - {$store}.ramp_az
       let {$store}.pins_high[slot] = pins_at
       let {$store}.pins_low[slot] = pins_before
-      let {$store}.found = {$store}.found + (level_at gt 0) * (level_before gt 0)
+      let {$store}.found = {$store}.found + (level_at gt 0) * (level_before gt 0) * (pins_at ne pins_before)
     end
     let ramp_index = ramp_index + 1
     let window_start = window_start + 3840n
@@ -131,8 +133,8 @@ setplot $store
 * SHIFTS AT THE CHANNEL INPUT
 * Each crossing is placed within its clock by interpolating the gate difference between the two
 * decisions that bracket it, at the mean of all the bracketing samples, as benches/offset_dcds.sp does.
-* Analog CDS reads the first ramp of passes 1 and 2. Digital CDS reads signal less reset of passes 1
-* and 3, since a step before both decisions would cancel in the code.
+* Analog CDS reads the first ramp of passes 0 and 1. Digital CDS reads signal less reset of passes 0
+* and 2, since a step before both decisions would cancel in the code.
 if found = 6 & ready = 1
   let pins_mid = mean(pins_low) / 2 + mean(pins_high) / 2
   let crossing = level_low + (level_high - level_low) * (pins_mid - pins_low) / (pins_high - pins_low)

@@ -5,8 +5,8 @@ The plan was reviewed for headroom, range, stability and start-up at the worst c
 sequencer's cases and for the CPU time of the runs. A second reading of the plan added two cases on the
 sequencer (S1 and S2). A review of the first landing's netlists and benches, with a waveform run of the
 channel at ss_cold, added R1 to R6. A review of the drawn core, the model and the logic added R7 to R12,
-of which R8 (supply rejection) and R10 (a column strip that tiles) are left for later work and have no
-test yet. Each row gives the failing case, its severity, the fix and the test or
+of which R10 (a column strip that tiles) is left for later work and has no test yet, and R8 (supply
+rejection) is met at tt and ff_hot but still short at ss_cold. Each row gives the failing case, its severity, the fix and the test or
 run that covers it. Results are those of the runs named in doc/notes.md.
 
 .. list-table::
@@ -164,9 +164,12 @@ run that covers it. Results are those of the runs named in doc/notes.md.
      - vout follows VDD through the PMOS mirror and vaz does not, so a supply step after auto-zero
        moves the trip by 37 to 50 uV per mV.
      - medium
-     - Not fixed here. A latch reference that follows VDD, or a differential preamplifier, is later
-       work.
-     - none yet; a supply-rejection bench in both modes is planned with the fix
+     - The latch compares vout with ref, vout's own level held at the end of auto-zero on 2 pF
+       returned to vdd (cells/reference.spice), and the latch's reference-side caps return to vdd.
+       vout's own supply gain is 1.34 at ss_cold, above what a held node can follow, so that corner
+       is still short of 40 dB; a differential preamplifier or an active reference is later work.
+     - rows psr_analog and psr_dcds (benches/psr.sp, both modes, every corner); the model's supply
+       term from the model bench's supply run
    * - R9
      - The compare-mode noise term took the density of g2 - g1 at 1 MHz only, without the lvt pair's
        flicker noise.

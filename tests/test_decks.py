@@ -44,5 +44,5 @@ def test_hold_returns_to_the_supply():
     # the held reference follows VDD only through caps returned to vdd
     text = (ROOT / "cells" / "reference.spice").read_text() + (ROOT / "cells" / "latch.spice").read_text()
     holds = [line.split() for line in text.splitlines() if "cap_mim" in line and line.split()[1] in ("ref", "copy", "gate_p")]
-    assert len(holds) == 3
+    assert len(holds) == 4
     assert all(fields[2] == "vdd" for fields in holds)

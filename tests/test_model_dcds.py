@@ -19,7 +19,8 @@ STEP_MV = timing.STEP_MV
 # that every threshold lies between two ramp levels.
 OFFSET = dataclasses.replace(IDEAL, latch_offset_mv=5.0)
 
-# Fitted by the model bench at tt (extracted core, latch schematic)
+# Fitted by the model bench at tt (extracted core, latch schematic) while the latch still compared vout
+# with vaz, so reference_mv is zero and the supply terms are those of vout and vaz in that channel.
 TT = channel.Parameters(
     gain=56.0894, tau_ns=25.3741, a_ramp=0.494932, a_pix=0.494849, vaz_v=0.792644, az_offset_mv=-0.3819,
     injection_mv=0.107474, out_high_v=1.330632, recovery_mv=5.51218, leak_uv_per_us=2.14231,

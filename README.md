@@ -30,13 +30,13 @@ current mirror: a complete practical guide from principle to PCB test", section 
                 |  +---- switch (az) ---+------------------ g1 (+)                |                    mode, start
                 |                    C_hold 6 pF                      [StrongARM + SR] -- dec --> [seq + counter] --> trip, code, valid, flags
                tail                                                      ^      ^                |
-      vout -- switch (az) -- ref, 1 pF to vdd ---------------------------+     clk <- cmp_en, az -+
+      vout -- switch (az) -- ref, 2 pF to vdd ---------------------------+     clk <- cmp_en, az -+
 ```
 
 | block | file | contents |
 |---|---|---|
 | core | cells/core.spice | bias generator (cascoded 1 uA reference leg, PMOS mirror, quarter-size vcn diode, vaz leg of an lvt diode over res_high_po), sink (two unit bottom devices under two cascodes, 2 uA) and preamplifier (lvt pair, PMOS mirror, 20-unit tail, NMOS auto-zero switches with dummies, MIM C_pix, C_ramp and C_hold), as one subcircuit |
-| reference | cells/reference.spice | the latch's reference: vout sampled with az onto 1 pF returned to the supply, switch with its dummy and drivers |
+| reference | cells/reference.spice | the latch's reference: vout sampled with az onto 2 pF returned to the supply, switch with its dummy and drivers |
 | latch | cells/latch.spice | input RC sections, clock gating behind an enable latch, StrongARM, SR latch |
 | channel | cells/channel.spice | core, reference, latch and the wire loads between them, as the benches include them |
 | column | rtl/column.sv | the digital part: seq (rtl/seq.sv: auto-zero, ramps, lock and end of conversion in both modes) and counter (rtl/counter.sv: 12-bit up and down count and the output register), clocked on the falling edge |

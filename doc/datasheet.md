@@ -18,14 +18,14 @@ the difference as the code, so that every offset common to both decisions cancel
                 |  +---- switch (az) ---+------------------ g1 (+)                |
                 |                    C_hold 6 pF                      [StrongARM + SR] -- dec --> [seq + counter] --> trip, code
                tail                                                      ^      ^                |
-      vout -- switch (az) -- ref, 1 pF to vdd ---------------------------+     clk <- cmp_en, az -+
+      vout -- switch (az) -- ref, 2 pF to vdd ---------------------------+     clk <- cmp_en, az -+
 ```
 
 The sink's cascode gate comes from a quarter-size diode at Vth + 2 Vov, so the sink holds its current
 down to a column of about 2 Vov at slow and cold (the reference "Wide-swing cascode current mirror: a
 complete practical guide from principle to PCB test", section 2.3). During auto-zero the preamplifier is
 closed around itself: g2 follows vout and g1 holds vaz on C_hold, so the pair's offset is stored on
-C_pix and C_ramp. A switch closed with az also holds vout's own level on a 1 pF capacitor returned to
+C_pix and C_ramp. A switch closed with az also holds vout's own level on a 2 pF capacitor returned to
 the supply, the latch's reference ref, so that a supply change after auto-zero moves ref as it moves
 vout. After auto-zero the pixel's signal lowers g2 and the ramp's climb brings it back, and the latch
 compares vout with ref on every rising clock edge.
@@ -182,7 +182,7 @@ sign-off run and come from the model, not from transistors.
 |---|---|---|
 | core: bias, sink and preamplifier | 25,519 um2, 1,064 fF of wiring | extracted layout, `signoff run signoff/core.toml` |
 | latch | at least 832 um2 of device footprint | schematic, `python3 doc/latch_area.py`; not drawn, wells, guard rings and wiring not counted |
-| reference: sample switch and hold | at least 533 um2 of device footprint | schematic, `python3 doc/latch_area.py cells/reference.spice`; not drawn |
+| reference: sample switch and hold | at least 1,062 um2 of device footprint | schematic, `python3 doc/latch_area.py cells/reference.spice`; not drawn |
 | seq | 1,021 um2 of standard cells (100 cells) | OpenROAD on sky130hd, bench flow of `signoff run signoff/siecol.toml` |
 
 ![core layout](core.png)

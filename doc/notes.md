@@ -192,6 +192,93 @@ Figures from `signoff sim` on the extracted core with the latch's schematic unle
   thresholds together, and that decides on which side of a ramp step each lands.
 - Fix: none. The row is met, and the remainder is the analog model's, which model_trip bounds.
 
+## Supply rejection
+Figures from `signoff sim` on the extracted core with the schematics of the reference and the latch,
+unless the entry says otherwise. The psr bench steps the channel's supply 10 mV up after auto-zero
+(analog CDS) or between the reset and the signal decision (digital CDS) and places each crossing within
+its clock by interpolating the gate difference. Before the change the latch compared vout with vaz.
+After it, the reference cell holds vout's own level at the end of auto-zero on 2 pF returned to vdd,
+and the latch's reference-side section caps return to vdd as well.
+
+| psr bench, uV per mV at the input (dB) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| analog CDS, latch against vaz (before) | 39.17 (28.1) | 48.06 (26.4) | 36.98 (28.6) |
+| digital CDS, latch against vaz (before) | 39.19 (28.1) | 48.12 (26.4) | 36.98 (28.6) |
+| analog CDS, latch against ref, 1 pF | 2.71 (51.3) | 12.72 (37.9) | -1.61 (55.9) |
+| digital CDS, latch against ref, 1 pF | 2.82 (51.0) | 12.76 (37.9) | -1.57 (56.1) |
+| analog CDS, latch against ref, 2 pF | 1.93 (54.3) | 11.95 (38.5) | -2.50 (52.1) |
+| digital CDS, latch against ref, 2 pF | 1.97 (54.1) | 11.96 (38.4) | -2.48 (52.1) |
+
+The locked rows of the analog mode with the 2 pF hold, from the same runs. Before the change they were
+those of the CI run in the README.
+
+| row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| trip error (-2 mV, dark, 200 mV) | 0.16, 0.02, 0.25 mV | 0.29, 0.01, 0.05 mV | 0.31, 0.05, 0.26 mV |
+| conversions in error | 0 | 0 | 0 |
+| offset, mean -/+ 3 sigma of 30 samples | -0.24, 0.61 mV | -0.25, 0.64 mV | -0.19, 0.63 mV |
+| noise | 198.8 uV | 177.9 uV | 231.9 uV |
+| overdrive, 0.5 mV | 0.92 ns | 1.33 ns | 0.74 ns |
+| overdrive, inputs 100 mV below vaz | 1.08 ns | 1.45 ns | 0.92 ns |
+| wrong decisions, both overdrive benches | 0 | 0 | 0 |
+| auto-zero phase margin | 95 deg | 92 deg | 94 deg |
+| start-up | 4.6 us | 4.8 us | 4.7 us |
+| power | 68.1 uW | 59.6 uW | 77.6 uW |
+| model trip against transistors | 0.0003 mV | 0.005 mV | 0.22 mV |
+| kickback bench, running less gated, at the pins | -0.67 mV | 0.33 mV | -1.86 mV |
+
+- Seen: psr bench, first cut, no figures, and every fine pass read the same supply.
+- Cause: each tran opens a new plot, so the vectors of the pass loop, its counter among them, were not
+  found after the first pass, and an if test does not take the {$store}.name form.
+- Fix: the loop keeps its results in the coarse pass's plot, named as {$store}.name, and copies the
+  counter into the current plot before each test.
+
+- Seen: psr at ss_cold, 12.7 uV/mV (37.9 dB) with the held reference, where tt and ff_hot give 51 and
+  56 dB.
+- Cause: with g1 and g2 held and the clock stopped, vout moves 1.34 mV per mV of supply at ss_cold,
+  1.07 at tt and 0.95 at ff_hot (the model bench's supply run), and a node held on caps returned to the
+  supply follows it by less than 1 (0.95 with 1 pF, 0.97 with 2 pF). The excess of vout over 1 comes
+  from the preamplifier's output conductances and is not yet traced to a device.
+- Fix: none yet. A supply gain of ref near 1.12 would hold 40 dB at all three corners, which needs an
+  active path, and an open-loop replica of the preamplifier would carry its own offset times its gain.
+  The cleaner fix is in the core: a differential output, or less supply gain on vout at ss_cold. Rows
+  psr_analog and psr_dcds stay in signoff/pending for ss_cold, where the 2 pF hold gives 38.5 dB.
+
+- Seen: kickback bench with 1 pF, -1.26, -0.04 and -2.64 mV at the pins (tt, ss_cold, ff_hot), against
+  -0.19, 0.59 and -1.27 mV with vaz as the reference. At ff_hot that is 0.11 mV at the input, past the
+  0.1 mV aim.
+- Cause: ref has no DC path, so the StrongARM's mean kick settles on the hold instead of draining
+  through the vaz diode.
+- Fix: the hold is 2 pF. The kickback is -0.67, 0.33 and -1.86 mV at the pins, and -0.08 mV at the
+  input at ff_hot (gain 52.9, attenuation 0.456 in the noise bench of the same run).
+
+- Seen: scratch decks with the latch running and vout at its high clamp, ref climbed 1.30, 0.94 and
+  1.09 mV from 2 to 12 us with 1 pF (tt, ss_cold, ff_hot), and 0.10 mV at tt with the latch gated. At
+  tt it climbed 0.83 mV with Gear, 2.1 mV with chgtol 1e-18 and 0.27 mV with reltol 1e-5 and chgtol
+  1e-18. The models carry no gate current.
+- Cause: mostly the integration error on a node with no DC path beside the clocked StrongARM, since it
+  follows the tolerances.
+- Fix: none in the circuit. The psr bench compares passes of the same timing, so it cancels there. At
+  reltol 1e-4 it can add about 2 uV per us at the input to the trip figures with 2 pF, up to 0.1 mV over
+  a whole ramp; `make reltol` would bound it on the channel.
+
+- Seen: model bench at tt with 1 pF, trip agreement 0.25 mV against 0.0003 mV before (one ramp step).
+  The fitted kickback was -1.60 mV.
+- Cause: the same settling of the kick on ref, which moved the model's threshold across a step.
+- Fix: with 2 pF the fitted kickback is -1.00 mV and the agreement 0.0003 mV at tt (0.005 mV at ss_cold
+  and 0.22 mV at ff_hot). The model now takes ref - vaz after auto-zero as reference_mv in place of the
+  loop's own offset, and the supply run gives out_supply and reference_supply, from which
+  supply_uv_per_mv = (out_supply - reference_supply) / (gain x attenuation): 3.49, 12.99 and -0.90
+  uV/mV at tt, ss_cold and ff_hot against the psr bench's 1.93, 11.95 and -2.50. The model's run holds
+  the clock, while the psr bench decides with the latch running and its kick on ref.
+
+- Seen: noise bench, the reference term read as the density of ref - vout gave 31 uV at ss_cold (11 uV
+  at tt, 1 pF).
+- Cause: that difference also held vout's own noise above the switch's band, which nothing holds once
+  az opens.
+- Fix: the term reads ref alone: 6.8, 5.5 and 7.7 uV, and the noise is 198.8, 177.9 and
+  231.9 uV at tt, ss_cold and ff_hot.
+
 ## Recorded runs
 Through `signoff sim` unless said otherwise. The runs above the line of the extracted core were made on
 the schematic, before the core was drawn; the others use the extracted core with the latch's schematic.
