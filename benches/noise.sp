@@ -23,7 +23,8 @@ vband band 0 {band_in*vdd}
 
 * CHANNEL
 xcore vdd 0 iref col ramp az band vaz vout core
-xlatch vdd 0 vaz vout clk en dec latch
+xreference vdd 0 vout az ref reference
+xlatch vdd 0 ref vout clk en dec latch
 vclk clk 0 0
 ven en 0 0
 cdec dec 0 5f
@@ -96,6 +97,11 @@ let weight = 2 - (sin(2*pi*f_high*hold_digital) - sin(2*pi*f_low*hold_digital))/
 let flicker = mean(density*weight*width)*bins
 set flicker_digital = "$&flicker"
 
+* REFERENCE SAMPLE
+* What ref holds when az opens: the sample switch's kT/C and vout's noise through the switch. Read
+* against vout, it would also count vout's noise above the switch's band, which nothing holds.
+noise v(ref) vramp dec 20 $&low_hz $&high_hz
+
 * BAND LIMIT IN
 * Digital CDS runs with the load on vout, so its compare, column and latch terms come from these runs.
 * The ramp steps at 1.4 us, about nine time constants of the slower output after az opens, and the
@@ -107,7 +113,7 @@ alter ctest = 1
 noise v(xcore.g2, xcore.g1) vramp lin 11 0.9e6 1.1e6 1
 ac lin 11 0.9e6 1.1e6
 let tracking = mean(abs(v(xcore.g2)/v(xcore.g1)))
-let white = noise12.onoise_total/sqrt(0.2e6)/tracking
+let white = noise14.onoise_total/sqrt(0.2e6)/tracking
 set band_white = "$&white"
 alter ctest = 1e-18
 noise v(col) vramp dec 20 $&low_hz $&high_hz
@@ -130,17 +136,17 @@ let band_tau = band_crossing - 1401n
 
 * The column's noise reaches the decision through the preamplifier, whose band the load now sets, so its
 * density is weighted by a first-order response of the time constant just measured.
-let frequency = real(noise13.frequency)
+let frequency = real(noise15.frequency)
 let bins = length(frequency) - 1
 let f_low = frequency[0,bins-1]
 let f_high = frequency[1,bins]
-let passed = noise13.onoise_spectrum^2/(1 + (2*pi*frequency*band_tau)^2)
+let passed = noise15.onoise_spectrum^2/(1 + (2*pi*frequency*band_tau)^2)
 let column_power = mean((passed[0,bins-1] + passed[1,bins])/2*(f_high - f_low))*bins
 
 let band_white = $band_white
 let band_compare_uv = 1e6*sqrt(band_white^2/(4*band_tau))/band_attenuation
 let band_column_uv = 1e6*sqrt(2*column_power)
-let band_latch_uv = 1e6*noise16.onoise_total/(band_gain*band_attenuation)
+let band_latch_uv = 1e6*noise18.onoise_total/(band_gain*band_attenuation)
 print band_white band_attenuation band_gain band_tau
 print band_compare_uv band_column_uv band_latch_uv
 set band_compare_uv = "$&band_compare_uv"
@@ -177,12 +183,14 @@ let compare_uv = 1e6*sqrt(white^2/(4*tau))/attenuation
 let flicker_uv = 1e6*sqrt($flicker_analog)/attenuation
 let column_uv = 1e6*sqrt(2)*noise6.onoise_total
 let latch_input_uv = 1e6*noise8.onoise_total/(gain*attenuation)
-let input_uv = sqrt(az_sample_uv^2 + compare_uv^2 + flicker_uv^2 + column_uv^2 + latch_input_uv^2)
+let reference_uv = 1e6*noise12.onoise_total/(gain*attenuation)
+let input_uv = sqrt(az_sample_uv^2 + compare_uv^2 + flicker_uv^2 + column_uv^2 + latch_input_uv^2 + reference_uv^2)
 
 * DIGITAL CDS
-* The auto-zero sample is common to both decisions and cancels. The compare, latch and column terms are
-* drawn once at each of the two decisions, with the band limit in, and band_column_uv already holds two
-* samples. The flicker term keeps the analog run's density, which either band passes whole.
+* The auto-zero and reference samples are common to both decisions and cancel. The compare, latch and
+* column terms are drawn once at each of the two decisions, with the band limit in, and band_column_uv
+* already holds two samples. The flicker term keeps the analog run's density, which either band passes
+* whole.
 let dcds_compare_uv = sqrt(2)*$band_compare_uv
 let dcds_flicker_uv = 1e6*sqrt($flicker_digital)/attenuation
 let dcds_column_uv = $band_column_uv
@@ -191,6 +199,6 @@ let dcds_uv = sqrt(dcds_compare_uv^2 + dcds_flicker_uv^2 + dcds_column_uv^2 + dc
 
 let tracking = $tracking
 print white tracking attenuation gain tau
-print az_sample_uv compare_uv flicker_uv column_uv latch_input_uv input_uv
+print az_sample_uv compare_uv flicker_uv column_uv latch_input_uv reference_uv input_uv
 print dcds_compare_uv dcds_flicker_uv dcds_column_uv dcds_latch_uv dcds_uv
 .endc
