@@ -226,6 +226,10 @@ those of the CI run in the README.
 | power | 68.1 uW | 59.6 uW | 77.6 uW |
 | model trip against transistors | 0.0003 mV | 0.005 mV | 0.22 mV |
 | kickback bench, running less gated, at the pins | -0.67 mV | 0.33 mV | -1.86 mV |
+| digital CDS code error (-2, 0, 50, 200 mV) | -0.09, 0.00, -0.13, -0.02 mV | 0.04, 0.00, -0.02, 0.03 mV | -0.23, 0.00, 0.01, -0.05 mV |
+| digital CDS offset, mean -/+ 3 sigma | -0.003, 0.000 mV | -0.004, -0.001 mV | -0.002, 0.000 mV |
+| digital CDS model against transistors | 0.000 mV | 0.000 mV | 0.000 mV |
+| digital CDS noise | 193.4 uV | 197.5 uV | 224.4 uV |
 
 - Seen: psr bench, first cut, no figures, and every fine pass read the same supply.
 - Cause: each tran opens a new plot, so the vectors of the pass loop, its counter among them, were not
