@@ -153,10 +153,28 @@ set band_compare_uv = "$&band_compare_uv"
 set band_column_uv = "$&band_column_uv"
 set band_latch_uv = "$&band_latch_uv"
 
-* COMPARE MODE
+* BAND LIMIT OUT
 alterparam band_in=0
 alterparam step=400n
 reset
+
+* AUTO-ZERO SAMPLE BY NODE
+* These analyses run after the others so that the plot names read below stay where they are. The bias
+* line's noise reaches g1 through vaz and g2 through the loop, so g1 and g2 are each far noisier than
+* g2 - g1 and strongly correlated. The sample once more with the vaz pin held gives its line's share.
+noise v(xcore.g1) vramp dec 20 $&low_hz $&high_hz
+let az_g1 = onoise_total
+set az_g1 = "$&az_g1"
+noise v(xcore.g2) vramp dec 20 $&low_hz $&high_hz
+let az_g2 = onoise_total
+set az_g2 = "$&az_g2"
+alter ctest = 1
+noise v(xcore.g2, xcore.g1) vramp dec 20 $&low_hz $&high_hz
+let az_held = onoise_total
+set az_held = "$&az_held"
+alter ctest = 1e-18
+
+* COMPARE MODE
 run
 meas tran ramp_before find v(ramp) at=390n
 meas tran ramp_after find v(ramp) at=690n
@@ -179,6 +197,11 @@ let tau = crossing - 401n
 * The compare term is its white part (compare_uv) and its flicker part (flicker_uv).
 let white = $white
 let az_sample_uv = 1e6*noise2.onoise_total/attenuation
+let az_g1_uv = 1e6*$az_g1/attenuation
+let az_g2_uv = 1e6*$az_g2/attenuation
+let az_correlation = ($az_g1^2 + $az_g2^2 - noise2.onoise_total^2)/(2*$az_g1*$az_g2)
+let az_vaz_line = noise2.onoise_total^2 - $az_held^2
+let az_vaz_line_uv = 1e6*sqrt(az_vaz_line*(az_vaz_line gt 0))/attenuation
 let compare_uv = 1e6*sqrt(white^2/(4*tau))/attenuation
 let flicker_uv = 1e6*sqrt($flicker_analog)/attenuation
 let column_uv = 1e6*sqrt(2)*noise6.onoise_total
@@ -200,5 +223,6 @@ let dcds_uv = sqrt(dcds_compare_uv^2 + dcds_flicker_uv^2 + dcds_column_uv^2 + dc
 let tracking = $tracking
 print white tracking attenuation gain tau
 print az_sample_uv compare_uv flicker_uv column_uv latch_input_uv reference_uv input_uv
+print az_g1_uv az_g2_uv az_correlation az_vaz_line_uv
 print dcds_compare_uv dcds_flicker_uv dcds_column_uv dcds_latch_uv dcds_uv
 .endc

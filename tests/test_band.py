@@ -64,11 +64,9 @@ def test_low_noise_benches_drive_the_band_pin(deck):
                                   "startup.sp", "kickback.sp"])
 def test_analog_benches_keep_the_band_limit_out(deck):
     path = ROOT / "benches" / deck
-    if not path.exists():
-        pytest.skip(f"{deck} is not a bench here")
+    assert path.exists(), f"{deck} is not a bench here"
     text = path.read_text()
-    if not (instances(text, "channel") or instances(text, "core")):
-        pytest.skip(f"{deck} instantiates neither the core nor the channel")
+    assert instances(text, "channel") or instances(text, "core"), f"{deck} instantiates neither the core nor the channel"
     assert band_node(text) == {"0"}
 
 
@@ -90,10 +88,10 @@ def test_wrapper_output_vector_follows_the_module_port_order():
 def column_lines():
     """The noise bench's lines that weight the column's density by the preamplifier's band."""
     text = (ROOT / "benches" / "noise.sp").read_text()
-    block = re.search(r"^(let frequency = real\(noise13\.frequency\)\n.*?^let column_power = .*?$)", text,
+    block = re.search(r"^(let frequency = real\((noise\d+\.)frequency\)\n.*?^let column_power = .*?$)", text,
                       re.MULTILINE | re.DOTALL)
     assert block, "noise.sp has no column weighting block"
-    return block.group(1).replace("noise13.", "")
+    return block.group(1).replace(block.group(2), "")
 
 
 @pytest.mark.parametrize("tau", [0.0, 20e-9, 145e-9])
