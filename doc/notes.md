@@ -361,6 +361,122 @@ those of the CI run in the README.
 - Fix: the term reads ref alone: 6.8, 5.5 and 7.7 uV, and the noise is 198.8, 177.9 and
   231.9 uV at tt, ss_cold and ff_hot.
 
+## Analog noise attempts
+Figures come from `signoff sim` of the named bench on the extracted core with the latch's schematic. Those
+marked schematic come from the benches' own decks run in ngspice on a changed copy of the core's schematic,
+which reads about 5 uV above the extracted core at tt. "Before" is this clone before the attempts; its
+noise at tt is 208.2 uV, the 206 uV of the recorded run with the flicker term added since.
+
+### Where the auto-zero sample comes from
+The noise bench splits the sample by node: az_g1_uv and az_g2_uv are the noise of g1 and g2 against
+ground, az_correlation is theirs, and az_vaz_line_uv is what the sample loses when the vaz pin is held.
+All four are referred to the channel input.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| az_sample_uv | 143.6 | 105.4 | 169.2 |
+| az_g1_uv | 365.7 | 308.4 | 393.1 |
+| az_g2_uv | 379.1 | 316.6 | 411.5 |
+| az_correlation | 0.926 | 0.943 | 0.913 |
+| az_vaz_line_uv | 19.1 | 24.4 | 17.9 |
+
+- Seen: g1 and g2 each carry about 370 uV, almost all of it the bias line's noise (XMC0, XMR1, XMP0), which
+  reaches g1 through vaz and g2 through the loop and cancels in g2 - g1. What the vaz line leaves in the
+  sample is 1 to 5 % of its power, so neither the vaz leg nor C_hold's switch is the cause.
+- Cause: the amplifier. A device-by-device analysis of the schematic at tt gives the lvt pair 58 % of the
+  sample's power, the mirror 26 %, the bias line 7 % and XS1 3 %. Half of the power lies above 10 MHz,
+  past the loop's 8 MHz crossover.
+- Scratch checks on the schematic at tt: 4/3 larger C_pix, C_ramp and C_hold lowered the sample as 1/C
+  (141 to 124 uV). An ideal 4 pF on vout halved the crossover but moved the sample only from 141 to
+  126 uV.
+
+### Attempt 1: a resistor in the loop's feedback path (met its rows alone, not merged)
+- Status: built, drawn and run on a copy of the design that had neither the band limit nor the held
+  reference, which is where the figures below come from. It is not in the product. In digital CDS the
+  band limit's 0.6 pF switches onto vout while az is high, and with XRS an ideal 1 pF there gave 53, 51
+  and 55 deg of loop margin (azloop, schematic) against the 60 deg that az_band_phase_margin asks. The
+  two were never run together, so XRS and its layout were left out, and the analog noise stays at the
+  figures of the recorded run.
+- Change: XRS, res_high_po of 0.35 by 50 um (about 50 kOhm), between vout and XS2. With vout's own
+  capacitance it adds a pole inside the loop that cuts the tail above the crossover: at 100 MHz the
+  density of g2 - g1 falls from 1.9 to 1.1 nV/rtHz (schematic, tt). In compare mode XS2 is
+  open, so XRS carries no current and only adds its capacitance to vout. It stands above the switches, its
+  head returning to vout's track on metal2. `signoff run signoff/core.toml` passes (DRC, LVS,
+  sink_flat), at 25,519 um2 and 1,070 fF of wiring, against 1,064 fF before.
+- Value: on the schematic, with an ideal resistor in its place, 30, 50, 70, 100 and 200 kOhm gave
+  input_uv of 203.1, 201.1, 200.5, 200.3 and 203.2 uV at tt and 182.9, 183.3, 184.3, 186.3 and 196.2 uV
+  at ss_cold, with the phase margin at tt falling from 87 to 80 degrees. Above 50 kOhm the sample gains
+  little, and the compare term grows at ss_cold, which the bench reads in the auto-zero state with the
+  resistor inside the loop.
+
+| figure (bench) | tt before | tt | ss_cold before | ss_cold | ff_hot before | ff_hot |
+|---|---|---|---|---|---|---|
+| input_uv (noise) | 208.2 | 194.1 | 178.4 | 175.2 | 242.4 | 226.6 |
+| az_sample_uv (noise) | 143.6 | 126.0 | 105.4 | 96.4 | 169.2 | 150.6 |
+| compare_uv (noise) | 125.0 | 121.8 | 124.7 | 126.8 | 147.6 | 142.9 |
+| column_uv (noise) | 79.1 | 73.8 | 67.1 | 64.5 | 85.0 | 79.7 |
+| latch_input_uv (noise) | 10.7 | 27.3 | 14.8 | 27.7 | 13.0 | 31.4 |
+| az_vaz_line_uv (noise) | 19.1 | 27.1 | 24.4 | 29.2 | 17.9 | 29.7 |
+| dcds_uv (noise) | 196.2 | 193.4 | 191.0 | 195.6 | 228.3 | 223.8 |
+| phase margin, deg (azloop) | 93.9 | 82.2 | 87.9 | 80.3 | 93.7 | 82.9 |
+| gain (preamp) | 56.1 | 56.2 | 56.7 | 56.7 | 53.0 | 53.2 |
+| time constant, ns (preamp) | 25.4 | 26.9 | 24.3 | 25.8 | 25.9 | 27.4 |
+| trip error, mV (channel: -2 mV, dark, 200 mV) | -0.09, 0.02, 0.00 | 0.16, 0.02, 0.25 | -0.21, -0.23, -0.20 | -0.21, -0.23, -0.20 | 0.31, 0.31, 0.51 | 0.55, 0.30, 0.51 |
+| offset, mean -/+ 3 sigma, mV (offset) | -0.54, 0.74 | -0.59, 0.75 | -0.60, 0.58 | -0.84, 0.57 | -0.37, 0.97 | -0.34, 1.07 |
+| power, uW (channel) | 68.1 | 68.1 | | 59.6 | | 77.5 |
+| start-up, us (startup) | 4.42 | 4.42 | 4.83 | 4.83 | 4.66 | 4.67 |
+| overdrive, ns (overdrive) | 0.88 to 0.92 | 0.88 to 0.92 | 1.27 to 1.33 | 1.27 to 1.33 | 0.71 to 0.75 | 0.71 to 0.75 |
+| overdrive, ns (overdrive_low) | 1.03 to 1.08 | 1.03 to 1.08 | 1.38 to 1.45 | 1.39 to 1.45 | 0.89 to 0.92 | 0.89 to 0.92 |
+
+- Every locked row stays met, with no wrong decision and no conversion in error. The "before" trip, offset
+  and power figures are the recorded run's, the others come from this clone before the change. The
+  digital rows hold as well at the three corners: no conversion in error (channel_dcds), code errors of
+  -0.27 to 0.23 mV, and a residual offset between -0.0026 and 0.0003 mV (offset_dcds). The model bench
+  agrees with the transistors to 0.0007, 0.25 and 0.03 mV at tt, ss_cold and ff_hot (model_trip), and in
+  the digital mode to within 0.25 mV (model_dcds).
+- Seen: the trip at tt moved up one ramp step (0.25 mV) on the -2 mV and 200 mV conversions, and at ff_hot
+  on the -2 mV one. Cause, not separated further: XRS adds capacitance on vout, the preamplifier's time
+  constant and so its lag grew by 6 %, and a decision is quantised to the step, so a small move of the
+  threshold can cross a step's boundary. The rows keep 0.75 mV of margin at tt and 1.45 mV at ff_hot.
+- Seen: the offset's spread (6 sigma) widened from 1.18 to 1.41 mV at ss_cold and by about 5 % at tt and
+  ff_hot. A first placement of XRS, the same circuit, gave -0.68 and 0.81 mV at tt, so the spread moves
+  by as much between two extractions, and 30 samples do not separate the two.
+- The latch term rose from 11 to 27 uV at tt. The bench reads it in the auto-zero state, where g2's 6 pF
+  no longer shunts vout above the crossover once XRS is in the loop.
+
+### Attempt 2: a filter on the vaz line at g1's switch (not kept)
+- Change, on top of attempt 1 and on the schematic only (on the same copy): a second res_high_po of 0.35 by 50 um between vaz
+  and XS1, so that C_hold samples vaz through about 50 kOhm more.
+- Figures (noise, schematic): input_uv 217.6, 231.3 and 249.1 uV at tt, ss_cold and ff_hot, against 200.5,
+  182.5 and 234.7 uV with attempt 1 alone. The sample fell to 113.2, 90.4 and 136.0 uV (from 122.4, 93.8
+  and 146.0 uV), but compare_uv rose to 168.6, 200.7 and 189.9 uV (from 134.2, 137.8 and 158.6 uV). The
+  phase margin did not move (84.5, 83.0, 85.2 deg).
+- Cause: the bench takes the amplifier's density from g2 - g1 near 1 MHz in the auto-zero state with the
+  vaz pin held. The filter's noise on g1 is tracked there only to 1/(1 + T), so the bench counts it as
+  amplifier noise, though in compare mode XS1 is open and it can't reach the pair. The estimate is kept
+  as it is (review R4), so the filter is out. A narrower XS1 (1 um, before attempt 1) fails the same
+  way, with compare_uv of 181 uV at ss_cold. Neither was drawn, and no other row was run.
+
+### Attempt 3: the mirror's density (not kept)
+- Change, on top of attempt 1 and on the schematic only: XM3 and XM4 at 5 um instead of 15, which at
+  10 uA moves them from 0.67 to 2 uA/um, from a gm/ID of about 14.5 to 10.4 at tt in build/gmid's
+  pfet_01v8 table at L 0.5.
+- Figures (noise, schematic): input_uv 200.7, 182.3 and 235.5 uV against 200.5, 182.5 and 234.7 uV, the
+  sample 121.4, 92.6 and 145.1 uV, gain 53.9, 54.9 and 50.4 (preamp), phase margin 85.2, 84.3 and
+  85.9 deg. Widths of 10 and 7.5 um without attempt 1 moved input_uv by 1 uV or less.
+- Cause: at tt the mirror's two contributions to the sample fell only from 20.7 and 19.9 uV to 19.8 and
+  18.8 uV. In the kit's model the L 0.5 pfet's drain noise falls far less than its gm/ID, so the density
+  buys nothing. Not drawn.
+
+### What the stretch row still needs
+With attempt 1 the terms other than the sample add to 148 uV at tt and 170 uV at ff_hot, so the 180 uV row
+needs the sample at or below 103 uV at tt and 60 uV at ff_hot, against 126 and 151 uV. The sample goes as
+1/C of the 6 pF nodes, and at ff_hot C_pix, C_ramp and C_hold would have to grow six-fold. The row needs
+the compare term as well, which is set by vout's bandwidth that the analog mode keeps for the trip's lag.
+A capacitance on vout during auto-zero now costs phase margin: an ideal 1 pF there with XRS gave 53, 51
+and 55 deg (azloop, schematic), against 92, 65 and 93 deg without XRS, so a switched load on vout must be
+off while az is high.
+
 ## Recorded runs
 Through `signoff sim` unless said otherwise. The runs above the line of the extracted core were made on
 the schematic, before the core was drawn; the others use the extracted core with the latch's schematic.
