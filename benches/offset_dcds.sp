@@ -8,7 +8,7 @@ siecol digital CDS offset, a dark conversion through two identical ramps
 * The fine pass has the band limit in, as a digital conversion does. The coarse pass keeps it out, so that
 * its lag, which places the fine ramps, is the one the window below was set from.
 .param fine=0
-.param fine_start=-0.65m
+.param fine_start=-1.05m
 
 * SUPPLY, REFERENCE AND PIXEL
 vdd vdd 0 {vdd}
@@ -20,15 +20,15 @@ xpixel vdd fd col pixel
 * CLOCK AND CONTROLS
 * Rising edges at 20k ns, falling edges at 20k + 10 ns. az falls at N32 in both passes.
 * In the second pass the clock runs only from two clocks before each ramp's step (N96, N288) to two
-* clocks after its return (N134, N326), which nearly halves the cost of that pass. With az and en low
-* the core does not see the clock.
-vclk clk_src clk_signal PULSE(0 {vdd} {fine ? 1880n : 0} 0.1n 0.1n 9.9n 20n {fine ? 43 : 80})
-vclk_signal clk_signal 0 PULSE(0 {vdd} 5720n 0.1n 0.1n 9.9n 20n 42)
+* clocks after its return (N166, N358), which leaves it stopped for more than half of that pass. With
+* az and en low the core does not see the clock.
+vclk clk_src clk_signal PULSE(0 {vdd} {fine ? 1880n : 0} 0.1n 0.1n 9.9n 20n {fine ? 75 : 80})
+vclk_signal clk_signal 0 PULSE(0 {vdd} 5720n 0.1n 0.1n 9.9n 20n 74)
 rclk clk_src clk 1k
 vaz az_src 0 PWL(0 {vdd} 650n {vdd} 650.2n 0)
 raz az_src az 1k
-ven en_src 0 PWL(0 0 650n 0 650.2n {vdd*(1-fine)} 1930n {vdd*(1-fine)} 1930.2n {vdd} 2690n {vdd}
-+ 2690.2n {vdd*(1-fine)} 5770n {vdd*(1-fine)} 5770.2n {vdd} 6530n {vdd} 6530.2n {vdd*(1-fine)})
+ven en_src 0 PWL(0 0 650n 0 650.2n {vdd*(1-fine)} 1930n {vdd*(1-fine)} 1930.2n {vdd} 3330n {vdd}
++ 3330.2n {vdd*(1-fine)} 5770n {vdd*(1-fine)} 5770.2n {vdd} 7170n {vdd} 7170.2n {vdd*(1-fine)})
 ren en_src en 1k
 
 * COARSE RAMP
@@ -41,9 +41,9 @@ vclimb coarse stair PWL(0 0 811n 0 1851n {13m*(1-fine)})
 * FINE RAMPS
 * The steps are 192 clocks apart and come 64 clocks after az falls, as in a digital conversion.
 * Each steps to fine_start, taken from the auto-zero level, holds for six clocks while the preamplifier
-* settles, then climbs 0.8 mV in 32 clocks. The climb is linear, so each decision sees 0.025 mV more.
-vfine ramp_src coarse PWL(0 0 1930n 0 1931n {fine*fine_start} 2050n {fine*fine_start} 2690n {fine*(fine_start+0.8m)}
-+ 2691n 0 5770n 0 5771n {fine*fine_start} 5890n {fine*fine_start} 6530n {fine*(fine_start+0.8m)} 6531n 0)
+* settles, then climbs 1.6 mV in 64 clocks. The climb is linear, so each decision sees 0.025 mV more.
+vfine ramp_src coarse PWL(0 0 1930n 0 1931n {fine*fine_start} 2050n {fine*fine_start} 3330n {fine*(fine_start+1.6m)}
++ 3331n 0 5770n 0 5771n {fine*fine_start} 5890n {fine*fine_start} 7170n {fine*(fine_start+1.6m)} 7171n 0)
 rramp ramp_src ramp 500
 
 vband band 0 {fine*vdd}
@@ -71,14 +71,14 @@ else
   print analog_residual_mv
 
   * FINE PASS
-  * The fine crossing lies below the coarse one by the coarse ramp's lag, less up to one coarse step
-  * (0.11 to 0.36 mV over 30 samples at each of the three corners), so the fine ramps start 0.65 mV
-  * below it.
-  let start = ramp_edge - ramp_az - 0.65m
+  * The fine crossing lies below the coarse one by the coarse ramp's lag, less up to one coarse step,
+  * and the band limit moves it further. Over 90 samples it lay 0 to 0.36 mV below, but one ff_hot
+  * sample lay more than 0.65 mV below, so the fine ramps start 1.05 mV below it.
+  let start = ramp_edge - ramp_az - 1.05m
   alterparam fine=1
   alterparam fine_start=$&start
   reset
-  tran 0.1n 6550n 0 2n
+  tran 0.1n 7190n 0 2n
   let half = vecmax(v(vdd)) / 2
   let high = v(dec) gt half
   let pins = v(xchannel.xlatch.gate_p) - v(xchannel.xlatch.gate_n)
@@ -88,7 +88,7 @@ else
   let found = 0
 
   * reset ramp
-  let rises = rising * (later ge 1970n) * (later le 2690n)
+  let rises = rising * (later ge 1970n) * (later le 3330n)
   let first = vecmin(later * rises + (1 - rises))
   if first < 1
     let edge = 20n * floor((first - 0.05n) / 20n) + 0.05n
@@ -103,7 +103,7 @@ else
   end
 
   * signal ramp
-  let rises = rising * (later ge 5810n) * (later le 6530n)
+  let rises = rising * (later ge 5810n) * (later le 7170n)
   let first = vecmin(later * rises + (1 - rises))
   if first < 1
     let edge = 20n * floor((first - 0.05n) / 20n) + 0.05n

@@ -270,6 +270,17 @@ at every corner.
 | column logic, failed checks, unknown outputs | 0, 0 | | | logic (Icarus), band checked |
 | core area, wiring | 25,519 um2, 1,112 fF | | | `signoff run signoff/core.toml`: DRC, LVS, sink_flat pass |
 
+- Seen: CI on a clean clone of df30211, dcds_offset failed at ff_hot (mean -/+ 3 sigma up to 0.27 mV):
+  one sample of 90 read 0.465 mV, the rest lay within 0.004 mV. Its reset ramp read crossed at the
+  first decision of the fine ramp, while the ramp still held at its start.
+- Cause: the fine pass runs with the band limit and the held reference, the coarse pass without the band
+  limit, and in that sample the fine threshold lay at the 0.65 mV margin below the coarse crossing that
+  the fine ramps started from. The same deck run again by hand read 0.0006 mV, so the sample sat on the
+  edge of the window.
+- Fix: the fine ramps start 1.05 mV below the coarse crossing and climb 1.6 mV in 64 clocks. The bench at
+  all three corners now gives -0.0070 to -0.0003 mV as mean -/+ 3 sigma (`signoff sim ... offset_dcds
+  --corner tt,ss_cold,ff_hot`), at about 20 s of ngspice time a sample instead of 14 s.
+
 ## Supply rejection
 Figures from `signoff sim` on the extracted core with the schematics of the reference and the latch,
 unless the entry says otherwise. The psr bench steps the channel's supply 10 mV up after auto-zero
