@@ -6,8 +6,9 @@ sequencer's cases and for the CPU time of the runs. A second reading of the plan
 sequencer (S1 and S2). A review of the first landing's netlists and benches, with a waveform run of the
 channel at ss_cold, added R1 to R6. A review of the drawn core, the model and the logic added R7 to R12,
 of which R10 (a column strip that tiles) is left for later work and has no test yet, and R8 (supply
-rejection) is met at tt and ff_hot but still short at ss_cold. Each row gives the failing case, its severity, the fix and the test or
-run that covers it. Results are those of the runs named in doc/notes.md.
+rejection) is met at tt and ff_hot but still short at ss_cold, where it stays in signoff/pending. Each
+row gives the failing case, its severity, the fix and the test or run that covers it. Results are those
+of the runs named in doc/notes.md.
 
 .. list-table::
    :header-rows: 1
@@ -157,9 +158,13 @@ run that covers it. Results are those of the runs named in doc/notes.md.
      - high
      - A digital CDS mode. The column counter counts down through a reset ramp of 128 clocks and up
        through the signal ramp, so every offset common to both decisions cancels. The analog mode
-       stays the default and keeps every locked row.
+       stays the default and keeps every locked row. In digital CDS a 0.6 pF load switched onto vout
+       cuts the preamplifier's band, since the lag is common to both decisions, which brings the
+       code's noise under 150 uV.
      - rows dcds_function and dcds_code_error (channel_dcds at -2, 0, 50 and 200 mV), dcds_offset (30
-       samples at each corner, offset_dcds), dcds_model; the model's FPN in both modes (make fpn)
+       samples at each corner, offset_dcds), dcds_model; the model's FPN in both modes (make fpn);
+       dcds_noise, az_band_phase_margin, overdrive_quiet_time and overdrive_quiet_correct; fault
+       bandlimit_open, caught by dcds_noise
    * - R8
      - vout follows VDD through the PMOS mirror and vaz does not, so a supply step after auto-zero
        moves the trip by 37 to 50 uV per mV.

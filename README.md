@@ -14,9 +14,14 @@ The column converts in one of two modes, chosen by the mode pin at each start:
 - Digital CDS (mode high) converts the reset level against a short reset ramp while the counter counts
   down, then the signal level against the signal ramp while it counts up. The code is the difference,
   so every offset common to both decisions cancels: the preamplifier's and the latch's offsets, the
-  switch injection, the kickback residue and the lag. Column fixed-pattern noise falls from 215 uV to
-  under 1.3 uV in the model. In this mode a switched 0.6 pF load on vout also cuts the preamplifier's band,
+  switch injection, the kickback residue and the lag. Column fixed-pattern noise falls from 148 uV to
+  under 1.4 uV in the model. In this mode a switched 0.6 pF load on vout also cuts the preamplifier's band,
   which lowers the code's noise.
+
+The latch compares vout with ref, vout's own level at the end of auto-zero held on 2 pF returned to the
+supply (cells/reference.spice), so a supply step after auto-zero moves both of its inputs alike. The trip
+moves by 2 to 12 uV per mV of supply, against 37 to 48 uV per mV with vaz as the reference. ss_cold is
+still short of the project's 40 dB row (38.5 dB), and that row stays in signoff/pending.
 
 The sink's cascode gate comes from a quarter-size diode at Vth + 2 Vov, so the sink holds its current
 down to about 2 Vov at slow and cold (the wide-swing principle of the reference "Wide-swing cascode
@@ -56,57 +61,60 @@ two drivers sit above the pair, inside the core's former outline.
 ## Results
 
 The figures are those of `signoff run` on both configurations in the CI run on a clean clone of commit
-6d0170f (doc/notes.md, recorded runs), unless the source says otherwise. The core (signoff/core.toml)
-passes DRC with zero errors, matches in LVS, and holds sink_flat at every corner on its extracted netlist.
-In signoff/siecol.toml every bench runs with the extracted core (capacitance only) and the latch as its
-schematic with junction areas and estimated wire loads, since the latch is not drawn. Corners are tt
-(1.8 V, 27 C), ss_cold (1.62 V, -20 C, passives high) and ff_hot (1.98 V, 85 C, passives low). The noise
-figures are estimates from .noise. Every row is met, and signoff/pending lists nothing. The analog limits
-are the specification's; the digital CDS limits are the project's own rows in signoff/siecol.toml. The
-datasheet, doc/datasheet.md, gives pins, operating conditions, the model, the records that the model
-makes, and area.
+ecad405 (doc/notes.md, recorded runs), unless the source says otherwise. The core (signoff/core.toml)
+passes DRC with zero errors, matches in LVS, and holds sink_flat at every corner on its extracted netlist:
+SIGNOFF PASS. In signoff/siecol.toml every bench runs with the extracted core (capacitance only) and the
+reference and latch as their schematics with junction areas and estimated wire loads, since they are not
+drawn. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, passives high) and ff_hot (1.98 V, 85 C,
+passives low). The noise figures are estimates from .noise. Every locked row is met. signoff/siecol.toml
+ends SIGNOFF OPEN, because the two supply rejection rows miss 40 dB at ss_cold and stand in
+signoff/pending with the model's band limit term, which is not built yet. The analog limits are the
+specification's; the digital CDS limits are the project's own rows in signoff/siecol.toml. The datasheet,
+doc/datasheet.md, gives pins, operating conditions, the model, the records that the model makes, and area.
 
-Each cell gives tt, ss_cold and ff_hot.
+Each cell gives tt, ss_cold and ff_hot. Digital CDS runs with the band limit in.
 
 | figure | analog CDS limit | analog CDS | digital CDS limit | digital CDS | source |
 |---|---|---|---|---|---|
 | conversions in error | 0 | 0, 0, 0 (3 conversions each) | 0 | 0, 0, 0 (4 conversions each) | extracted core, channel and channel_dcds |
-| trip or code error, -2 mV | 1 mV at tt, 2 mV | -0.09, -0.21, 0.31 mV | 0.5 mV | -0.09, -0.21, 0.02 mV | same |
-| trip or code error, dark | same | 0.02, -0.23, 0.31 mV | 0.5 mV | 0.00, 0.00, 0.00 mV | same |
-| code error, 50 mV | | | 0.5 mV | -0.13, -0.27, 0.005 mV | channel_dcds |
-| trip or code error, 200 mV | same | 0.00, -0.20, 0.51 mV | 0.5 mV | 0.23, 0.03, 0.20 mV | channel and channel_dcds |
-| residual offset, mean -/+ 3 sigma, 30 samples | 3 mV (stretch 1.5) | -0.54 to 0.74, -0.60 to 0.58, -0.37 to 0.97 mV | 0.25 mV | -0.0020 to 0.0000, -0.0028 to -0.0002, -0.0006 to 0.0003 mV | extracted core, offset and offset_dcds |
-| input-referred noise | 250 uV (stretch 180) | 208, 178, 242 uV | 250 uV | 196, 191, 228 uV | .noise estimate with flicker, noise |
-| model against transistors | 0.5 mV | 0.0003, 0.25, 0.22 mV | 0.5 mV | 0.000, 0.25, 0.25 mV | model bench, model and model_dcds |
-| column FPN at tt, 0 and 200 mV | | 214.9, 214.9 uV | | 0.33, 1.21 uV | model, `make fpn` |
-| noise histogram sigma at tt, dark | | 219 uV | | 220 uV | model, `make histogram` |
+| trip or code error, -2 mV | 1 mV at tt, 2 mV | 0.16, 0.29, 0.30 mV | 0.5 mV | -0.09, -0.21, 0.02 mV | same |
+| trip or code error, dark | same | 0.02, 0.26, 0.05 mV | 0.5 mV | 0.00, 0.00, 0.00 mV | same |
+| code error, 50 mV | | | 0.5 mV | -0.14, -0.02, -0.01 mV | channel_dcds |
+| trip or code error, 200 mV | same | 0.25, 0.05, 0.25 mV | 0.5 mV | -0.03, 0.03, 0.19 mV | channel and channel_dcds |
+| residual offset, mean -/+ 3 sigma, 30 samples | 3 mV (stretch 1.5) | -0.25 to 0.64, -0.24 to 0.78, -0.26 to 0.70 mV | 0.25 mV | -0.0052 to -0.0008, -0.0071 to -0.0006, -0.0047 to -0.0003 mV | extracted core, offset and offset_dcds |
+| input-referred noise | 250 uV (stretch 180) | 196, 174, 228 uV | 150 uV | 91, 90, 107 uV | .noise estimate with flicker, noise |
+| supply rejection at the trip or code | 40 dB | 54.3, 38.5, 52.1 dB | 40 dB | 53.5, 38.1, 51.8 dB | extracted core, psr (open at ss_cold) |
+| 0.5 mV overdrive, latch edge to settled output | 10 ns | 0.92, 1.34, 0.75 ns | 10 ns | 0.94, 1.36, 0.76 ns | extracted core, overdrive and overdrive_quiet |
+| wrong decisions at 0.5 mV overdrive | 0 | 0, 0, 0 | 0 | 0, 0, 0 | same |
+| auto-zero phase margin | 60 deg | 95, 92, 94 deg | 60 deg | 94, 77, 94 deg | extracted core, azloop |
+| model against transistors | 0.5 mV | 0.25, 0.005, 0.22 mV | 0.5 mV | 0.25, 0.00, 0.25 mV | model bench, model and model_dcds |
+| column FPN at tt, 0 and 200 mV | | 148.2, 148.2 uV | | 0.75, 1.38 uV | model, `make fpn` |
+| noise histogram sigma at tt, dark | | 208 uV | | 130 uV | model, `make histogram` |
 
 The stretch noise row (180 uV) is missed at tt and ff_hot. The digital histogram's sigma holds the
-quantisation of two decisions, which the noise bench leaves out.
+quantisation of two decisions, which the noise bench leaves out, and its compare term is still correlated
+over the band of the analog mode (signoff/pending, model_band_limit).
 
 | row (both modes) | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | sink_flat: current change, 0.5 V to VDD - 0.4 V | 1 % | 0.056 % | 0.042 % | 0.083 % | extracted core |
 | sink_knee: 1 % below the 1.0 V current | 0.4 V | 0.28 V | 0.25 V | 0.315 V | extracted core |
 | sink_rout: output resistance at 1.0 V | 200 MOhm | 580 MOhm | 732 MOhm | 436 MOhm | extracted core |
-| overdrive_time: 0.5 mV, both signs | 10 ns | 0.92 ns | 1.33 ns | 0.75 ns | extracted core |
-| overdrive_correct: wrong decisions | 0 | 0 | 0 | 0 | extracted core |
 | overdrive_low_time: latch inputs 100 mV below vaz | 10 ns | 1.08 ns | 1.45 ns | 0.92 ns | extracted core |
 | overdrive_low_correct | 0 | 0 | 0 | 0 | extracted core |
-| az_phase_margin | 60 deg | 94 deg | 88 deg | 94 deg | extracted core |
-| startup: settled within 1 % | 20 us | 4.4 us | 4.8 us | 4.7 us | extracted core |
-| preamp_gain | 30 | 56.1 | 56.7 | 53.0 | extracted core |
+| startup: settled within 1 % | 20 us | 4.6 us | 4.8 us | 4.7 us | extracted core |
+| preamp_gain | 30 | 56.2 | 56.8 | 53.2 | extracted core |
 | power, analog CDS conversion | 120 uW | 68.1 uW | | | extracted core |
-| model_gain: gain fitted by the model bench | 30 | 56.1 | 57.0 | 52.8 | model bench, extracted core |
+| model_gain: gain fitted by the model bench | 30 | 56.2 | 57.1 | 53.0 | model bench, extracted core |
 | logic_bench, logic_reset: failed checks, unknown outputs | 0 | 0, 0 | | | Icarus (no corners), both modes |
 | flow_violations | 0 | 0 | | | OpenROAD, sky130hd |
-| flow_setup_slack, flow_hold_slack, slow and fast with 5 % derate | 0 ns | 0.65 ns, 0.19 ns | | | OpenROAD, sky130hd |
-| column digital part: area, power at the typical Liberty | | 2,901.5 um2, 158.6 uW | | | OpenROAD, sky130hd, activity of one conversion in each mode |
+| flow_setup_slack, flow_hold_slack, slow and fast with 5 % derate | 0 ns | 0.65 ns, 0.18 ns | | | OpenROAD, sky130hd |
+| column digital part: area, power at the typical Liberty | | 2,925.3 um2, 166.5 uW | | | OpenROAD, sky130hd, activity of one conversion in each mode |
 
 "Extracted core" means the core's extracted netlist with the latch's schematic in the same deck. The
-sink rows simulate the core alone. The core is 25,519 um2 and carries 1,064 fF of wiring capacitance
+sink rows simulate the core alone. The core is 25,519 um2 and carries 1,112 fF of wiring capacitance
 (figures core.area_um2 and core.wiring_fF of `signoff run signoff/core.toml`). The sink_knee,
-sink_rout, overdrive_low and digital CDS rows are the project's own, in signoff/siecol.toml.
+sink_rout, overdrive_low, digital CDS and supply rejection rows are the project's own, in signoff/siecol.toml.
 
 ![sink current against column voltage](doc/sink.png)
 

@@ -525,3 +525,9 @@ the schematic, before the core was drawn; the others use the extracted core with
 | noise histogram, both modes | `make histogram RUN=` the CI run's build/signoff/siecol | model, tt, 100,000 dark conversions in each mode, every one locked: analog sigma 219.3 uV against the noise bench's 208.2 uV, mean 0.041 mV; digital sigma 219.5 uV against 196.2 uV (the rest is the quantisation of two decisions), mean -0.017 mV |
 | fixed-pattern noise, both modes | `make fpn RUN=` the CI run's build/signoff/siecol | model, tt, 2,000 columns: analog offsets mean 98.7 uV and sigma 214.6 uV, FPN 214.9 uV at every signal; digital offsets mean -1.0 uV and sigma 0.3 uV, FPN 0.33 uV dark, 0.38 uV at 50 mV, 1.21 uV at 200 mV (the sink's part 1.17 uV) |
 | planted faults, ramp_beside_g1 on trip_tt | `signoff run signoff/siecol.toml --only faults -j 8` (stopped during its clean pass, after the faults had run) | every one of the six planted copies failed its item: ramp_beside_g1 in 317 s (one typical channel run), short_load_model in 287 s, the others in 4 to 12 s, so the faults of a whole run take about 5.5 min instead of 955 s |
+| CI, 8 cores, with the band limit and the held reference | `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit df30211 | failed: SIGNOFF PASS on signoff/core.toml; on signoff/siecol.toml dcds_offset failed at ff_hot (one sample of 90, see Low-noise digital CDS) besides the two open supply rows; 7 of 7 faults caught, 231 tests passed; spec 928 s, faults 330 s, the whole of CI 1329 s |
+| CI, 8 cores | `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit ecad405 | passed: SIGNOFF PASS on signoff/core.toml (25,519 um2, 1,112 fF of wiring), SIGNOFF OPEN on signoff/siecol.toml with 32 of 34 rows met and only psr_analog and psr_dcds failing, at ss_cold, as signoff/pending lists them; 7 of 7 faults caught (bandlimit_open by dcds_noise), 231 tests passed; spec 993 s, faults 336 s, the whole of CI 1398 s (23.3 min) |
+| supply rejection | the same CI run, psr | analog 1.93, 11.94, -2.48 uV/mV (54.3, 38.5, 52.1 dB); digital CDS with the band limit in 2.11, 12.43, -2.57 uV/mV (53.5, 38.1, 51.8 dB) at tt, ss_cold, ff_hot |
+| noise of both modes | the same CI run, noise | analog input_uv 195.7, 173.8, 228.4 uV; digital dcds_uv with the band limit in 91.5, 90.1, 106.6 uV; output time constant 26.3, 25.4, 26.8 ns with the load out and 142.8, 145.7, 136.9 ns with it in, at tt, ss_cold, ff_hot |
+| digital CDS with the band limit in | the same CI run, channel_dcds, offset_dcds, overdrive_quiet, azloop | code errors at -2 mV, dark, 50 mV, 200 mV: tt -0.094, -0.003, -0.140, -0.027 mV; ss_cold -0.211, -0.002, -0.021, 0.029 mV; ff_hot 0.022, -0.003, -0.010, 0.191 mV; residual offset mean -/+ 3 sigma within -0.0071 and -0.0003 mV; 0.5 mV overdrive 0.90 to 1.36 ns with no wrong decision; loop margin 94, 77, 94 deg |
+| noise histogram and fixed-pattern noise | `make histogram fpn RUN=` the CI run's build/signoff/siecol | model, tt: analog sigma 207.7 uV against the bench's 195.7 uV, digital 129.5 uV against 91.5 uV (two quantisations, and the analog mode's pole in the model); analog FPN 148.2 uV (offsets mean 198.7 uV, sigma 148.0 uV), digital FPN 0.75 uV dark and 1.38 uV at 200 mV |
