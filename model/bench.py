@@ -68,6 +68,17 @@ def simulate(folder, env, name, body, expect, optional=()):
         raise BenchError(str(error)) from error
 
 
+# PREAMPLIFIER AS THE CHANNEL LOADS IT
+# The core with the reference and the latch on vout, the latch's clock and enable held low.
+LOADED_CORE = """xcore vdd 0 iref col ramp az 0 vaz vout core
+xreference vdd 0 vout az ref reference
+xlatch vdd 0 ref vout clk en dec latch
+vclk clk 0 0
+ven en 0 0
+cdec dec 0 5f
+"""
+
+
 # PREAMPLIFIER, COLUMN AND LEAKAGE
 # az opens at 100 ns. Small ramp steps at 400 and 700 ns give gain and pole near the threshold, a 20 mV
 # step down at 1000 ns drives vout high and shows the column's jump and decay, and the hold from 1.7 to
@@ -83,13 +94,7 @@ vaz az_src 0 PWL(0 {{vdd}} 100n {{vdd}} 100.2n 0)
 raz az_src az 1k
 vramp ramp_src 0 PWL(0 0.9 400n 0.9 401n 0.9004 700n 0.9004 701n 0.8996 1000n 0.8996 1001n 0.8796)
 rramp ramp_src ramp 500
-xcore vdd 0 iref col ramp az 0 vaz vout core
-xreference vdd 0 vout az ref reference
-xlatch vdd 0 ref vout clk en dec latch
-vclk clk 0 0
-ven en 0 0
-cdec dec 0 5f
-.tran 0.1n 3000n 0 1n
+""" + LOADED_CORE + """.tran 0.1n 3000n 0 1n
 .control
 save v(vout) v(vaz) v(ref) v(col) v(xcore.g1) v(xcore.g2)
 run
@@ -133,13 +138,7 @@ xpixel vpix fd col pixel
 vaz az_src 0 PWL(0 {{vdd}} 100n {{vdd}} 100.2n 0)
 raz az_src az 1k
 vramp ramp 0 0.9
-xcore vdd 0 iref col ramp az 0 vaz vout core
-xreference vdd 0 vout az ref reference
-xlatch vdd 0 ref vout clk en dec latch
-vclk clk 0 0
-ven en 0 0
-cdec dec 0 5f
-.tran 0.1n 1400n 0 1n
+""" + LOADED_CORE + """.tran 0.1n 1400n 0 1n
 .control
 save v(vout) v(ref)
 run
@@ -215,13 +214,7 @@ vaz az_src 0 PWL(0 {{vdd}} 100n {{vdd}} 100.2n 0)
 raz az_src az 1k
 vramp ramp_src 0 PWL({ramp})
 rramp ramp_src ramp 500
-xcore vdd 0 iref col ramp az 0 vaz vout core
-xreference vdd 0 vout az ref reference
-xlatch vdd 0 ref vout clk en dec latch
-vclk clk 0 0
-ven en 0 0
-cdec dec 0 5f
-.tran 0.1n {stop}n 0 1n
+""" + LOADED_CORE + """.tran 0.1n {stop}n 0 1n
 .control
 save v(vout) v(xcore.g1) v(xcore.g2)
 run
