@@ -20,8 +20,9 @@ The column converts in one of two modes, chosen by the mode pin at each start:
 
 The latch compares vout with ref, vout's own level at the end of auto-zero held on 2 pF returned to the
 supply (cells/reference.spice), so a supply step after auto-zero moves both of its inputs alike. The trip
-moves by 2 to 12 uV per mV of supply, against 37 to 48 uV per mV with vaz as the reference. ss_cold is
-still short of the project's 40 dB row (38.5 dB), and that row stays in signoff/pending.
+moves by 2 to 12 uV per mV of supply, against 37 to 48 uV per mV with vaz as the reference (psr bench on
+the extracted core, in the CI run of the Results section and in doc/notes.md). ss_cold is still short of
+the project's 40 dB row (38.5 dB), and that row stays in signoff/pending.
 
 The sink's cascode gate comes from a quarter-size diode at Vth + 2 Vov, so the sink holds its current
 down to about 2 Vov at slow and cold (the wide-swing principle of the reference "Wide-swing cascode
