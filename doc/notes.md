@@ -531,3 +531,4 @@ the schematic, before the core was drawn; the others use the extracted core with
 | noise of both modes | the same CI run, noise | analog input_uv 195.7, 173.8, 228.4 uV; digital dcds_uv with the band limit in 91.5, 90.1, 106.6 uV; output time constant 26.3, 25.4, 26.8 ns with the load out and 142.8, 145.7, 136.9 ns with it in, at tt, ss_cold, ff_hot |
 | digital CDS with the band limit in | the same CI run, channel_dcds, offset_dcds, overdrive_quiet, azloop | code errors at -2 mV, dark, 50 mV, 200 mV: tt -0.094, -0.003, -0.140, -0.027 mV; ss_cold -0.211, -0.002, -0.021, 0.029 mV; ff_hot 0.022, -0.003, -0.010, 0.191 mV; residual offset mean -/+ 3 sigma within -0.0071 and -0.0003 mV; 0.5 mV overdrive 0.90 to 1.36 ns with no wrong decision; loop margin 94, 77, 94 deg |
 | noise histogram and fixed-pattern noise | `make histogram fpn RUN=` the CI run's build/signoff/siecol | model, tt: analog sigma 207.7 uV against the bench's 195.7 uV, digital 129.5 uV against 91.5 uV (two quantisations, and the analog mode's pole in the model); analog FPN 148.2 uV (offsets mean 198.7 uV, sigma 148.0 uV), digital FPN 0.75 uV dark and 1.38 uV at 200 mV |
+| CI, 8 cores, after the model bench's decks were folded onto one loaded core | `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit 972b682 | passed: SIGNOFF PASS on signoff/core.toml, SIGNOFF OPEN on signoff/siecol.toml with the same two open supply rows; model_trip, model_gain, dcds_model, noise, dcds_noise and psr equal to those of the ecad405 run; 7 of 7 faults caught, 231 tests passed; spec 1071 s, faults 349 s, the whole of CI 1503 s (25.1 min) |
