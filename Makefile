@@ -3,7 +3,7 @@ BUILD := build
 VENV := $(BUILD)/venv
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl timing gmid layout decks venv test channel slope kickback crossings passives mismatch reltol fpn histogram plots clean
+.PHONY: all rtl timing gmid layout decks venv test channel slope kickback sun psr-trace crossings passives mismatch reltol fpn histogram plots clean
 
 all: rtl layout
 
@@ -43,6 +43,7 @@ gmid:
 decks:
 	$(PYTHON) benches/make_channel.py
 	$(PYTHON) benches/make_channel.py --step-mv 0.0625 --out benches/channel_fine.sp
+	$(PYTHON) benches/make_channel.py --sun-out benches/channel_sun.sp
 
 # TESTS
 venv: $(VENV)/installed
@@ -68,6 +69,13 @@ slope: rtl layout
 
 kickback: rtl layout
 	$(SIM) kickback --corner tt,ss_cold,ff_hot
+
+sun: rtl layout
+	$(SIM) channel_sun --corner tt
+
+# Reads the pair's and the mirror's conductances by instance name, so it runs on the schematic.
+psr-trace:
+	$(SIM) psr_trace --corner tt,ss_cold,ff_hot --schematic
 
 crossings: rtl layout
 	$(SIM) preamp sink startup azloop overdrive --corner ss_cold --at temp=85

@@ -40,6 +40,11 @@ ERROR_STEPS = 8  # a conversion further than this from ideal is an error
 CODE_INPUTS = [f"code{bit}" for bit in range(timing.COUNTER_BITS - 1, -1, -1)]
 FLAG_INPUTS = ["reset_miss", "over_range"]
 
+# BRIGHT PIXEL DURING RESET
+SUN_FALL_MV = 100.0  # column fall between auto-zero and the reset ramp
+SUN_FALL_DELAY = 16  # clocks after az falls
+SUN_SIGNAL_MV = 100.0  # further fall at the transfer
+
 
 def falling(edge):
     """Time in ns of falling edge N(edge)."""
@@ -121,6 +126,17 @@ def dcds_pixel_points(plan):
     level = f"{{vdd-{RESET_BELOW_SUPPLY}-signal_mv/{1000 * SOURCE_FOLLOWER_GAIN:g}}}"
     transfer = falling(plan["transfer"])
     return [(0.0, 0), (1000.0, reset), (transfer, reset), (transfer + PIXEL_EDGE_NS, level)]
+
+
+def sun_pixel_points(plan):
+    """A pixel that saturates during reset: the column falls after az opens, then again at the transfer."""
+    reset = f"{{vdd-{RESET_BELOW_SUPPLY}}}"
+    fallen = f"{{vdd-{RESET_BELOW_SUPPLY}-{SUN_FALL_MV / 1000 / SOURCE_FOLLOWER_GAIN:.6f}}}"
+    level = f"{{vdd-{RESET_BELOW_SUPPLY}-{(SUN_FALL_MV + SUN_SIGNAL_MV) / 1000 / SOURCE_FOLLOWER_GAIN:.6f}}}"
+    fall = falling(plan["release"] + SUN_FALL_DELAY)
+    transfer = falling(plan["transfer"])
+    return [(0.0, 0), (1000.0, reset), (fall, reset), (fall + PIXEL_EDGE_NS, fallen),
+            (transfer, fallen), (transfer + PIXEL_EDGE_NS, level)]
 
 
 def start_points(plan):
@@ -268,6 +284,31 @@ def dcds_control(plan, step_mv):
     return "\n".join(lines)
 
 
+def sun_control(plan):
+    """The lines after 'run' of the bright-pixel case: the column's fall before the reset ramp, code and flags."""
+    bits = len(CODE_INPUTS)
+    return "\n".join([
+        "let supply = vecmax(v(vdd))",
+        f"meas tran col_az find v(col) at={falling(plan['release']) - 2:.4f}n",
+        f"meas tran col_reset find v(col) at={falling(plan['reset_step']) - 2:.4f}n",
+        "let col_fall_mv = 1000 * (col_az - col_reset)",
+        "print col_fall_mv",
+        "let strobe = v(valid) gt (supply / 2)",
+        "let first = vecmin(time * strobe + (1 - strobe))",
+        f"let inside = (time ge first + 2n) * (time le first + {PERIOD_NS - 2:g}n)",
+        "let garbled = 0",
+        "let word = 0",
+        f"foreach name {' '.join(CODE_INPUTS)}",
+        *level_at_strobe(),
+        "  let word = 2 * word + one",
+        "end",
+        f"let code = word - {2 ** bits} * (word ge {2 ** (bits - 1)})",
+        *[line for flag in FLAG_INPUTS
+          for line in [f"set name = {flag}", *[step[2:] for step in level_at_strobe()], f"let {flag}_flag = one"]],
+        "print code reset_miss_flag over_range_flag garbled",
+    ])
+
+
 INCLUDES = ["../cells/channel.spice", "pixel.inc", "column.inc"]
 DIGITAL_INCLUDES = ["../cells/channel.spice", "pixel.inc", "column_bench.inc"]
 PRODUCT_LOGIC = "$ROOT/build/column.vvp"
@@ -343,7 +384,7 @@ run
 """
 
 
-def digital_deck(step_mv, signal_mv, largest_mv, includes, title):
+def digital_deck(step_mv, signal_mv, largest_mv, includes, title, pixel=dcds_pixel_points, readout=None):
     if not step_mv > 0:
         raise ValueError(f"the ramp step must be positive, not {step_mv} mV")
     plan = dcds_schedule(step_mv, largest_mv)
@@ -368,7 +409,7 @@ xcolumn vdd 0 clk rst_n start vdd dec {LOGIC_OUTPUTS}
 * PIXEL
 * The charge transfers after the ramp's return and settles before the signal ramp.
 vfd fd_src 0 PWL(0 0
-{pwl(dcds_pixel_points(plan)[1:])})
+{pwl(pixel(plan)[1:])})
 rfd fd_src fd 10k
 cfd fd 0 2f
 xpixel vpix fd col pixel
@@ -388,7 +429,7 @@ cdec dec 0 5f
 .control
 save v(col) v(ramp) v(trip) v(vdd) v(valid) {' '.join(f'v({name})' for name in CODE_INPUTS + FLAG_INPUTS)}
 run
-{dcds_control(plan, step_mv)}
+{readout(plan) if readout else dcds_control(plan, step_mv)}
 .endc
 """
 
@@ -398,12 +439,22 @@ def dcds_deck(step_mv, signal_mv, includes=DIGITAL_INCLUDES, title="one digital 
     return digital_deck(step_mv, signal_mv, abs(signal_mv), includes, title)
 
 
+def sun_deck(step_mv):
+    """A digital conversion of a pixel that saturates during reset (the black-sun case)."""
+    return digital_deck(step_mv, 0, SUN_FALL_MV + SUN_SIGNAL_MV, DIGITAL_INCLUDES,
+                        "a pixel bright during reset in digital CDS", pixel=sun_pixel_points, readout=sun_control)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--step-mv", type=float, default=timing.STEP_MV)
     parser.add_argument("--out", help="analog deck (with neither option: benches/channel.sp and channel_dcds.sp)")
     parser.add_argument("--dcds-out", help="digital deck, for the signals of the digital rows")
+    parser.add_argument("--sun-out", help="digital deck of a pixel bright during reset")
     args = parser.parse_args()
+    if args.sun_out:
+        Path(args.sun_out).write_text(sun_deck(args.step_mv))
+        return
     if not args.out and not args.dcds_out:
         args.out, args.dcds_out = HERE / "channel.sp", HERE / "channel_dcds.sp"
     try:

@@ -347,7 +347,7 @@ def convert_digital(p, swing_mv, step_mv, dt_ns=0.05, reset_mv=0.0, supply_mv=0.
     up = timing.SIGNAL_CYCLES if locks[1] is None else locks[1] - timing.SIGNAL_STEP
     reset_miss = locks[0] is None
     over_range = locks[1] is None or up - down > CODE_TOP
-    code = min(up - down, CODE_TOP)
+    code = CODE_TOP if reset_miss or over_range else up - down
     error = None if reset_miss or over_range else code * step_mv - swing_mv
     return DigitalConversion(code, locks[0], locks[1], reset_miss, over_range, error)
 

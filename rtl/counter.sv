@@ -14,7 +14,7 @@ module counter
     input  wire                   finish,
     input  wire                   reset_missed,
     input  wire                   signal_missed,
-    output logic signed [BITS-1:0] code,        // signal ramp steps less reset ramp steps
+    output logic signed [BITS-1:0] code,        // signal ramp steps less reset ramp steps, full scale with a flag
     output logic                  valid,        // one clock after each digital conversion
     output logic                  reset_miss,   // the reset ramp never crossed
     output logic                  over_range    // the signal ramp never crossed, or the count ran past its top
@@ -45,6 +45,11 @@ module counter
     wire signed [BITS-1:0] next_value = step && !limit ? stepped : value;
     wire next_saturated = saturated || (step && limit);
 
+    // A ramp that never crossed leaves a count that depends on the ramp's length,
+    // and a reset level that fell past the reset ramp (a very bright pixel) reads
+    // as dim grey. Either flag loads full scale, so the code reads white.
+    wire missed = reset_missed || signal_missed || next_saturated;
+
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             value <= '0;
@@ -58,7 +63,7 @@ module counter
 
             // output register, read out through the next conversion
             if (finish) begin
-                code <= next_value;
+                code <= missed ? TOP : next_value;
                 reset_miss <= reset_missed;
                 over_range <= signal_missed || next_saturated;
             end

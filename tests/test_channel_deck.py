@@ -168,18 +168,23 @@ def test_mode_pin(text, mode):
 
 
 # CODE READOUT
-def synthetic_dcds_deck(plan, code, swing_mv, strobes=1, garbled=(), flags=(), missing=()):
-    """Ideal logic outputs loaded at the end edge, and a column that falls by swing_mv at the transfer."""
+def synthetic_dcds_deck(plan, code, swing_mv, strobes=1, garbled=(), flags=(), missing=(), early_mv=0.0,
+                        readout=None):
+    """Ideal logic outputs loaded at the end edge, and a column that falls by early_mv after az opens and by
+    swing_mv at the transfer."""
     falling = make_channel.falling
     period = make_channel.PERIOD_NS
     load = falling(plan["last"]) + 0.3
     word = code % (1 << len(make_channel.CODE_INPUTS))
     transfer = falling(plan["transfer"])
+    early = falling(plan["release"]) + 100
+    fallen = 1.0 - early_mv / 1000
     stop = falling(plan["last"] + 2 * strobes + 1) + 40
     lines = [
         "synthetic digital conversion",
         "vvdd vdd 0 1.8",
-        f"vcol col 0 PWL(0 1.0 {transfer:.4f}n 1.0 {transfer + 10:.4f}n {1.0 - swing_mv / 1000:.6f})",
+        f"vcol col 0 PWL(0 1.0 {early:.4f}n 1.0 {early + 10:.4f}n {fallen:.6f} {transfer:.4f}n {fallen:.6f} "
+        f"{transfer + 10:.4f}n {fallen - swing_mv / 1000:.6f})",
     ]
     valid = [(0, 0)]
     for index in range(strobes):
@@ -197,7 +202,7 @@ def synthetic_dcds_deck(plan, code, swing_mv, strobes=1, garbled=(), flags=(), m
         f".tran 1n {stop:.1f}n 0 2n",
         ".control",
         "run",
-        make_channel.dcds_control(plan, 0.25),
+        readout(plan) if readout else make_channel.dcds_control(plan, 0.25),
         ".endc",
         ".end",
     ]
@@ -241,18 +246,35 @@ def test_bad_readout_is_an_error(tmp_path, case):
     assert printed(output, "errors") == [1]
 
 
+@pytest.mark.parametrize("flags", [("reset_miss",), ("over_range",), ("reset_miss", "over_range")])
+def test_bright_pixel_readout(tmp_path, flags):
+    output = run_synthetic(tmp_path, code=2047, swing_mv=100.0, early_mv=100.0, flags=flags,
+                           readout=make_channel.sun_control)
+    assert printed(output, "col_fall_mv") == pytest.approx([100.0], abs=1e-3)
+    assert printed(output, "code") == [2047]
+    assert printed(output, "reset_miss_flag") == [int("reset_miss" in flags)]
+    assert printed(output, "over_range_flag") == [int("over_range" in flags)]
+    assert printed(output, "garbled") == [0]
+
+
+def test_bright_pixel_readout_garbled(tmp_path):
+    output = run_synthetic(tmp_path, code=-3, swing_mv=0.0, garbled=("over_range",), readout=make_channel.sun_control)
+    assert printed(output, "code") == [-3]
+    assert printed(output, "garbled") == [1]
+
+
 # THE COMMITTED DECKS ARE THE GENERATOR'S OUTPUT
 BENCHES = Path(make_channel.__file__).resolve().parent
 
 
 @pytest.mark.parametrize("args, names", [
-    ([], ["channel.sp", "channel_dcds.sp", "column_bench.inc"]),
-    (["--step-mv", "0.0625"], ["channel_fine.sp"]),
+    (["--out", "--dcds-out"], ["channel.sp", "channel_dcds.sp", "column_bench.inc"]),
+    (["--step-mv", "0.0625", "--out"], ["channel_fine.sp"]),
+    (["--sun-out"], ["channel_sun.sp"]),
 ])
 def test_committed_decks_are_up_to_date(tmp_path, args, names):
-    out = ["--out", str(tmp_path / names[0])]
-    if not args:
-        out += ["--dcds-out", str(tmp_path / names[1])]
-    subprocess.run([sys.executable, str(BENCHES / "make_channel.py"), *args, *out], check=True)
+    outputs = iter(names)
+    args = [f"{arg}={tmp_path / next(outputs)}" if arg.endswith("-out") else arg for arg in args]
+    subprocess.run([sys.executable, str(BENCHES / "make_channel.py"), *args], check=True)
     for name in names:
         assert (tmp_path / name).read_text() == (BENCHES / name).read_text(), f"{name}: run make decks"

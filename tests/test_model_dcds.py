@@ -166,13 +166,15 @@ def test_reset_miss_when_the_threshold_is_above_the_reset_ramp():
     # 20 mV at the ramp, past the reset ramp's last level of 15.75 mV
     result = digital(dataclasses.replace(IDEAL, gain=10.0, latch_offset_mv=100.0), 10.0)
     assert result.reset_miss
+    assert result.code == channel.CODE_TOP
     assert result.code_error_mv is None
 
 
 def test_over_range_when_the_signal_ramp_never_crosses():
     result = digital(OFFSET, 600.0, dt_ns=0.5)
     assert result.over_range and not result.reset_miss
-    assert result.code == timing.SIGNAL_CYCLES - 65
+    assert result.reset_edge == timing.RESET_STEP + 65
+    assert result.code == channel.CODE_TOP
     assert result.code_error_mv is None
 
 

@@ -25,7 +25,7 @@ module column_tb
     localparam int LONGEST = LAST > DCDS_LAST ? LAST : DCDS_LAST;
     localparam int SLOTS = 3 * LONGEST + 300;
     localparam int CLOCK_LIMIT = 120 * SLOTS;
-    localparam int CASES = 85;
+    localparam int CASES = 86;
     localparam int REPORTED = 4;                            // mismatches printed per case
     localparam int DIGITAL_RUN = DCDS_LAST + 8;             // edges of a digital case
 
@@ -158,9 +158,9 @@ module column_tb
 
                 if (edge_count == DCDS_LAST) begin
                     steps = up_steps - down_steps;
-                    model_code = steps > TOP ? TOP : steps < BOTTOM ? BOTTOM : steps;
                     model_reset_miss = !reset_crossed;
                     model_over_range = !signal_crossed || steps > TOP;
+                    model_code = model_reset_miss || model_over_range ? TOP : steps < BOTTOM ? BOTTOM : steps;
                     model_valid = 1'b1;
                     converting = 1'b0;
                 end
@@ -238,10 +238,12 @@ module column_tb
         down = result.reset_miss ? RESET_CYCLES : reset_steps;
         up = result.over_range ? SIGNAL_CYCLES : signal_steps;
         result.code = up - down;
-        if (result.code > TOP) begin
-            result.code = TOP;
+        if (result.code > TOP)
             result.over_range = 1'b1;
-        end
+
+        // either flag reads full scale
+        if (result.reset_miss || result.over_range)
+            result.code = TOP;
         return result;
     endfunction
 
@@ -628,6 +630,13 @@ module column_tb
         pixel(0, NEVER, inside_signal(300));
         expect_result(NEVER, inside_signal(300));
         run("digital_reset_never_crosses", DIGITAL_RUN);
+
+        // A very bright pixel during reset: the column has fallen 100 mV before the reset
+        // ramp, which never reaches it, and the signal ramp crosses near that level.
+        new_plan(1'b0, 1'b1);
+        pixel(0, NEVER, inside_signal(400));
+        expect_result(NEVER, inside_signal(400));
+        run("digital_black_sun", DIGITAL_RUN);
 
         new_plan(1'b1, 1'b1);
         decide(RESET_END, 1'b0);
