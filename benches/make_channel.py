@@ -41,9 +41,11 @@ CODE_INPUTS = [f"code{bit}" for bit in range(timing.COUNTER_BITS - 1, -1, -1)]
 FLAG_INPUTS = ["reset_miss", "over_range"]
 
 # BRIGHT PIXEL DURING RESET
-SUN_FALL_MV = 100.0  # column fall between auto-zero and the reset ramp
+# The bench pixel's column follows its floating diffusion by about 0.6 at tt, so the floating diffusion
+# falls 167 mV for the column's 100 mV. The deck prints the column's own fall.
+SUN_FALL_MV = 167.0  # floating diffusion's fall between auto-zero and the reset ramp
 SUN_FALL_DELAY = 16  # clocks after az falls
-SUN_SIGNAL_MV = 100.0  # further fall at the transfer
+SUN_SIGNAL_MV = 33.0  # further fall at the transfer
 
 
 def falling(edge):
@@ -131,8 +133,8 @@ def dcds_pixel_points(plan):
 def sun_pixel_points(plan):
     """A pixel that saturates during reset: the column falls after az opens, then again at the transfer."""
     reset = f"{{vdd-{RESET_BELOW_SUPPLY}}}"
-    fallen = f"{{vdd-{RESET_BELOW_SUPPLY}-{SUN_FALL_MV / 1000 / SOURCE_FOLLOWER_GAIN:.6f}}}"
-    level = f"{{vdd-{RESET_BELOW_SUPPLY}-{(SUN_FALL_MV + SUN_SIGNAL_MV) / 1000 / SOURCE_FOLLOWER_GAIN:.6f}}}"
+    fallen = f"{{vdd-{RESET_BELOW_SUPPLY}-{SUN_FALL_MV / 1000:.6f}}}"
+    level = f"{{vdd-{RESET_BELOW_SUPPLY}-{(SUN_FALL_MV + SUN_SIGNAL_MV) / 1000:.6f}}}"
     fall = falling(plan["release"] + SUN_FALL_DELAY)
     transfer = falling(plan["transfer"])
     return [(0.0, 0), (1000.0, reset), (fall, reset), (fall + PIXEL_EDGE_NS, fallen),
