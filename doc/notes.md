@@ -372,6 +372,40 @@ those of the CI run in the README.
 - Fix: the term reads ref alone: 6.8, 5.5 and 7.7 uV, and the noise is 198.8, 177.9 and
   231.9 uV at tt, ss_cold and ff_hot.
 
+### Trace of vout's supply gain
+
+The psr_trace bench (`make psr-trace`, model/psr_trace.py on the core's schematic) gives every supply
+terminal of the core's devices a source of its own, holds g1 and g2 at their auto-zero levels with the
+switches open, and drives each source alone in an .ac at 1 kHz. The shares add up to vout's supply gain,
+and the pair's and the mirror's conductances from the same operating point give it again by hand.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| vout per volt of supply, sum of the shares | 1.019 | 1.406 | 0.870 |
+| the same from the conductances by hand | 1.019 | 1.406 | 0.870 |
+| M3 source, M3 bulk | -42.26, 8.70 | -43.22, 8.62 | -40.36, 8.60 |
+| M4 source, M4 bulk | 43.54, -8.97 | 45.00, -8.99 | 41.50, -8.86 |
+| every other terminal together | below 0.001 | below 0.001 | below 0.001 |
+| diode node (M1's drain), vout, tail | 0.755, 0.792, 0.249 V | 0.477, 0.848, 0.251 V | 1.056, 0.730, 0.247 V |
+| M1 Vds and gds | 0.506 V, 3.40 uS | 0.226 V, 5.55 uS | 0.809 V, 2.59 uS |
+| M2 Vds and gds | 0.543 V, 3.31 uS | 0.597 V, 3.46 uS | 0.483 V, 3.22 uS |
+| by hand with M1's gds set to M2's | 0.997 | 0.973 | 1.025 |
+
+- Only the mirror load carries the supply into vout. The bias generator's PMOS legs and the switch
+  drivers add under 0.001 together. The large shares of M3 and M4 cancel each other to within the
+  mismatch of the two sides of the pair.
+- What is left over comes from the pair's drains. vout sits at the auto-zero level, set by vaz, while
+  M1's drain sits at the diode node, VDD - VSG of the mirror. At ss_cold the mirror's VSG is 1.14 V, so
+  M1 works at 0.23 V of Vds with 1.6 times M2's drain conductance. The supply then pulls more current
+  through M1 than through M2, and the mirror turns that into 0.41 V of vout per volt. At ff_hot the
+  diode node lies above vout and the sign turns over (0.87).
+- With M1's drain conductance equal to M2's, the same equations give 0.97 to 1.03 at every corner,
+  close to the held reference's 0.97, which would put the trip's supply rejection well over 40 dB.
+- The change this points at: keep both drains of the pair at the same voltage at every corner, for
+  example by cascoding M1 and M2 (which the bank plan also names for M2's kick on the ramp), or make the
+  preamplifier differential. It is a core change after which every row reruns, so it is the third
+  attempt on psr_analog and psr_dcds and is left for later work. Both rows stay in signoff/pending.
+
 ## Analog noise attempts
 Figures come from `signoff sim` of the named bench on the extracted core with the latch's schematic. Those
 marked schematic come from the benches' own decks run in ngspice on a changed copy of the core's schematic,
