@@ -3,7 +3,7 @@ BUILD := build
 VENV := $(BUILD)/venv
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl timing gmid layout decks venv test channel slope kickback sun psr-trace crossings passives mismatch reltol fpn histogram plots clean
+.PHONY: all rtl timing gmid layout join-loads decks venv test channel slope kickback sun psr-trace crossings passives mismatch reltol fpn histogram plots clean
 
 all: rtl layout
 
@@ -28,12 +28,29 @@ timing:
 
 # CORE LAYOUT
 # Magic writes build/layout/core.gds; run from build/layout so that its cell files stay there.
-layout: $(BUILD)/layout/core.gds
+layout: $(BUILD)/layout/core.gds $(BUILD)/layout/channel.gds
 
 $(BUILD)/layout/core.gds: layout/core.tcl
 	@mkdir -p $(BUILD)/layout
 	cd $(BUILD)/layout && $(MAGIC) $(CURDIR)/layout/core.tcl > core.log 2>&1 || { tail -20 core.log; exit 1; }
 	@test -s $@
+
+# STRIP AND PAIR
+# layout/channel.tcl stacks the leaves' GDS into the strip, writes its abstract, and abuts two strips as pair.
+$(BUILD)/layout/channel.gds: layout/channel.tcl $(BUILD)/layout/core.gds $(BUILD)/layout/reference.gds $(BUILD)/layout/latch.gds
+	cd $(BUILD)/layout && $(MAGIC) $(CURDIR)/layout/channel.tcl < /dev/null > channel.log 2>&1 || { tail -20 channel.log; exit 1; }
+	@grep -q "^pair " $(BUILD)/layout/channel.log || { tail -20 $(BUILD)/layout/channel.log; exit 1; }
+	@test -s $(BUILD)/layout/channel.lef && test -s $(BUILD)/layout/pair.gds
+
+$(BUILD)/layout/channel.lef $(BUILD)/layout/pair.gds: $(BUILD)/layout/channel.gds
+
+# Capacitance of the runs between the leaves, for the wire loads of cells/channel.spice
+join-loads: layout
+	signoff extract signoff/core.toml core
+	signoff extract signoff/reference.toml reference
+	signoff extract signoff/latch.toml latch
+	signoff extract signoff/channel.toml channel
+	$(PYTHON) layout/join_loads.py
 
 # SIZING
 gmid:
