@@ -28,11 +28,17 @@ timing:
 
 # CORE LAYOUT
 # Magic writes build/layout/core.gds; run from build/layout so that its cell files stay there.
-layout: $(BUILD)/layout/core.gds
+layout: $(BUILD)/layout/core.gds $(BUILD)/layout/reference.gds
 
 $(BUILD)/layout/core.gds: layout/core.tcl
 	@mkdir -p $(BUILD)/layout
 	cd $(BUILD)/layout && $(MAGIC) $(CURDIR)/layout/core.tcl > core.log 2>&1 || { tail -20 core.log; exit 1; }
+	@test -s $@
+
+# STRIP LEAVES
+$(BUILD)/layout/reference.gds $(BUILD)/layout/latch.gds: $(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && $(MAGIC) $(CURDIR)/layout/$*.tcl > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@
 
 # SIZING
