@@ -28,7 +28,7 @@ timing:
 
 # CORE LAYOUT
 # Magic writes build/layout/core.gds; run from build/layout so that its cell files stay there.
-layout: $(BUILD)/layout/core.gds $(BUILD)/layout/reference.gds
+layout: $(BUILD)/layout/core.gds $(BUILD)/layout/reference.gds $(BUILD)/layout/latch.gds
 
 $(BUILD)/layout/core.gds: layout/core.tcl
 	@mkdir -p $(BUILD)/layout

@@ -6,12 +6,27 @@
 * 100 ps of an evaluation to the next edge, which a single section of equal time constant could not give
 * (it left up to 1.4 mV of kickback residue on the gates at ss_cold). inp is the held reference, which
 * carries no current, so the caps of its sections return to vdd and move with the supply as it does.
-XRC inp copy vss sky130_fd_pr__res_high_po w=0.35 l=355   $ 354 kOhm, the preamplifier's output resistance
+XRC1 inp rc1 vss sky130_fd_pr__res_high_po w=0.35 l=24.47   $ 354 kOhm, the preamplifier's output resistance, as 14 segments across the strip
+XRC2 rc1 rc2 vss sky130_fd_pr__res_high_po w=0.35 l=24.47   $ 346.3 kOhm in all at tt against 345.9 for one l=355 body, whose end resistance the segments repeat
+XRC3 rc2 rc3 vss sky130_fd_pr__res_high_po w=0.35 l=24.47
+XRC4 rc3 rc4 vss sky130_fd_pr__res_high_po w=0.35 l=24.47
+XRC5 rc4 rc5 vss sky130_fd_pr__res_high_po w=0.35 l=24.47
+XRC6 rc5 rc6 vss sky130_fd_pr__res_high_po w=0.35 l=24.47
+XRC7 rc6 rc7 vss sky130_fd_pr__res_high_po w=0.35 l=24.47
+XRC8 rc7 rc8 vss sky130_fd_pr__res_high_po w=0.35 l=24.47
+XRC9 rc8 rc9 vss sky130_fd_pr__res_high_po w=0.35 l=24.47
+XRC10 rc9 rc10 vss sky130_fd_pr__res_high_po w=0.35 l=24.47
+XRC11 rc10 rc11 vss sky130_fd_pr__res_high_po w=0.35 l=24.47
+XRC12 rc11 rc12 vss sky130_fd_pr__res_high_po w=0.35 l=24.47
+XRC13 rc12 rc13 vss sky130_fd_pr__res_high_po w=0.35 l=24.47
+XRC14 rc13 copy vss sky130_fd_pr__res_high_po w=0.35 l=24.47
 XCC copy vdd sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85   $ 50 fF, its output node
-XRP copy gate_p vss sky130_fd_pr__res_high_po w=0.35 l=50   $ 51 kOhm, as XRN
-XCP gate_p vdd sky130_fd_pr__cap_mim_m3_1 w=6 l=6   $ 76 fF, as XCN
-XRN inn gate_n vss sky130_fd_pr__res_high_po w=0.35 l=50   $ 51 kOhm, the most the 30 ns lag allows, holds vout's own 50 fF off the gate for 1.5 ns
-XCN gate_n vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6   $ 76 fF for kT/C, adds (350 + 51) kOhm x 76 fF = 30 ns of lag
+XRP1 copy rp vss sky130_fd_pr__res_high_po w=0.35 l=24.47   $ 51 kOhm as two segments, as XRN
+XRP2 rp gate_p vss sky130_fd_pr__res_high_po w=0.35 l=24.47
+XCP gate_p vdd sky130_fd_pr__cap_mim_m3_1 w=4.5 l=8   $ 76 fF, as XCN
+XRN1 inn rn vss sky130_fd_pr__res_high_po w=0.35 l=24.47   $ 51 kOhm, the most the 30 ns lag allows, holds vout's own 50 fF off the gate for 1.5 ns
+XRN2 rn gate_n vss sky130_fd_pr__res_high_po w=0.35 l=24.47   $ two segments give 49.5 kOhm at tt against 49.5 for one l=50
+XCN gate_n vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=8   $ 76 fF for kT/C, adds (350 + 51) kOhm x 76 fF = 30 ns of lag; 4.5 x 8 um keeps the 6 x 6 um value within 0.3 % and fits two side by side
 
 * CLOCK AND ENABLE BUFFERS
 XMC1N clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum, toggles even with en low
@@ -81,25 +96,4 @@ XMSB4 q_b q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 * OUTPUT
 XMON dec q_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ drives a few fF of logic input
 XMOP dec q_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-
-* WIRE LOADS
-Cw_copy copy vss 1f   $ wire-load estimate
-Cw_gate_p gate_p vss 1f   $ wire-load estimate
-Cw_gate_n gate_n vss 1f   $ wire-load estimate
-Cw_drain_p drain_p vss 0.5f   $ wire-load estimate
-Cw_drain_n drain_n vss 0.5f   $ wire-load estimate
-Cw_out_p out_p vss 1f   $ wire-load estimate
-Cw_out_n out_n vss 1f   $ wire-load estimate
-Cw_tail tail vss 0.5f   $ wire-load estimate
-Cw_clk_sa clk_sa vss 2f   $ wire-load estimate
-Cw_q q vss 0.5f   $ wire-load estimate
-Cw_q_b q_b vss 0.5f   $ wire-load estimate
-Cw_clk_b clk_b vss 1f   $ wire-load estimate
-Cw_clk_d clk_d vss 1f   $ wire-load estimate
-Cw_clk_en clk_en vss 0.5f   $ wire-load estimate
-Cw_clk_en_b clk_en_b vss 0.5f   $ wire-load estimate
-Cw_en_b en_b vss 0.5f   $ wire-load estimate
-Cw_en_store en_store vss 0.5f   $ wire-load estimate
-Cw_en_held en_held vss 0.5f   $ wire-load estimate
-Cw_en_held_b en_held_b vss 0.5f   $ wire-load estimate
 .ends

@@ -45,12 +45,12 @@ proc rail {diff contact y1 y2 x1 x2} {
 
 # COLUMNS
 # A column holds an nfet and a pfet, {type name w l left gate right} each or {} for none. Each row's
-# diffusions start at its edge (nedge, pedge) and grow toward the channel between the rows (up for the
-# nfets when flip is 0). A terminal on the row's rail (vss, vdd) runs to it; every other one runs on
-# metal1 into the channel to its net's metal2 track, whose centres tracks gives.
-proc columns {x0 pitch nedge pedge nrail prail flip tracks cols} {
+# diffusions start at its edge (nedge, pedge) and grow toward the channel between the rows, up for the
+# nfets unless flip is set. A terminal on its row's rail (vss, vdd) runs to it; any other runs on metal1
+# into the channel to its net's metal2 track, whose centre tracks gives. reach adds x ends to tracks.
+proc columns {x0 pitch nedge pedge nrail prail flip tracks cols {reach {}}} {
     set s [expr {$flip ? -1 : 1}]
-    set ends {}
+    set ends $reach
     set index 0
     foreach column $cols {
         set x [expr {$x0 + $index * $pitch}]
@@ -87,23 +87,27 @@ proc columns {x0 pitch nedge pedge nrail prail flip tracks cols} {
                 if {$side == 0} {
                     set cx $x
                     set from [expr {$inner + $dir * $pad0}]
-                    rect m1 [expr {$x - 0.145}] [expr {min($from, $end)}] [expr {$x + 0.145}] [expr {max($from, $end)}]
+                    set half 0.145
                 } else {
                     set cx [expr {$x + $side * 0.415}]
-                    rect m1 [expr {$cx - 0.13}] [expr {min($edge, $end)}] [expr {$cx + 0.13}] [expr {max($edge, $end)}]
+                    set from $edge
+                    set half 0.13
                 }
+                set lo [expr {min($from, $end)}]
+                set hi [expr {max($from, $end)}]
+                rect m1 [expr {$cx - $half}] $lo [expr {$cx + $half}] $hi
                 via via1 $cx $ty {0.26 0.26} {0.32 0.26}
                 dict lappend ends $net $cx
 
-                # An nfet and a pfet stub in one place must stop two tracks apart.
+                # An nfet and a pfet stub in one place must not meet.
                 set key "$index,$side"
                 if {[info exists stub($key)]} {
-                    lassign $stub($key) other oy
-                    if {$other ne $net && abs($oy - $ty) < 0.8} {
+                    lassign $stub($key) other olo ohi
+                    if {$other ne $net && $lo < $ohi + 0.14 && $olo < $hi + 0.14} {
                         error "column $index: $other and $net stubs meet"
                     }
                 }
-                set stub($key) [list $net $ty]
+                set stub($key) [list $net $lo $hi]
             }
         }
         incr index
