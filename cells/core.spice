@@ -29,8 +29,10 @@ XMP4 vaz pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 XMP5 vaz pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD vaz vaz vaz_low vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 4 uA on a tenth of one pair device's width
 XRZ vaz_low vss vss sky130_fd_pr__res_high_po w=0.35 l=42   $ about 42 kOhm, 0.17 V at 4 uA
-XCZ1 vaz vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ vaz filter, 2 pF
-XCZ2 vaz vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCZ1 vaz vss sky130_fd_pr__cap_mim_m3_1 w=15 l=16   $ vaz filter, 2 pF in the strip's half units
+XCZ2 vaz vss sky130_fd_pr__cap_mim_m3_1 w=15 l=16
+XCZ3 vaz vss sky130_fd_pr__cap_mim_m3_1 w=15 l=16
+XCZ4 vaz vss sky130_fd_pr__cap_mim_m3_1 w=15 l=16
 
 * SINK BOTTOM UNITS
 XMB1 mid vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ unit, 1 uA at Vov 0.19 V (tt)
@@ -41,19 +43,34 @@ XMS1 col vcn mid vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=
 XMS2 col vcn mid vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INPUT COUPLING
-* Column and ramp are summed on g2, so every decision happens at the auto-zero common mode.
-XCP1 g2 col sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ C_pix, 3 x 1 pF units, sized for the noise row
-XCP2 g2 col sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCP3 g2 col sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCR1 g2 ramp sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ C_ramp, equal to C_pix for unity trip gain
-XCR2 g2 ramp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCR3 g2 ramp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCH1 g1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ C_hold, 6 x 1 pF units, matches g2
-XCH2 g1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCH3 g1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCH4 g1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCH5 g1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCH6 g1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* Column and ramp are summed on g2, so every decision happens at the auto-zero common mode. The units are
+* 15 um across, the most that a 20 um strip holds once its shield rails and col's 1.5 um from each edge
+* are kept, and 16 um along it. C_pix and C_ramp alternate in ABBA order along the column, so that a
+* gradient along it cancels in their ratio.
+XCP1 g2 col sky130_fd_pr__cap_mim_m3_1 w=15 l=16   $ C_pix, 6 x 0.49 pF units (2.95 pF), sized for the noise row
+XCR1 g2 ramp sky130_fd_pr__cap_mim_m3_1 w=15 l=16   $ C_ramp, equal to C_pix for unity trip gain
+XCR2 g2 ramp sky130_fd_pr__cap_mim_m3_1 w=15 l=16
+XCP2 g2 col sky130_fd_pr__cap_mim_m3_1 w=15 l=16
+XCP3 g2 col sky130_fd_pr__cap_mim_m3_1 w=15 l=16
+XCR3 g2 ramp sky130_fd_pr__cap_mim_m3_1 w=15 l=16
+XCR4 g2 ramp sky130_fd_pr__cap_mim_m3_1 w=15 l=16
+XCP4 g2 col sky130_fd_pr__cap_mim_m3_1 w=15 l=16
+XCP5 g2 col sky130_fd_pr__cap_mim_m3_1 w=15 l=16
+XCR5 g2 ramp sky130_fd_pr__cap_mim_m3_1 w=15 l=16
+XCR6 g2 ramp sky130_fd_pr__cap_mim_m3_1 w=15 l=16
+XCP6 g2 col sky130_fd_pr__cap_mim_m3_1 w=15 l=16
+XCH1 g1 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=16   $ C_hold, 12 units (5.90 pF), matches g2
+XCH2 g1 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=16
+XCH3 g1 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=16
+XCH4 g1 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=16
+XCH5 g1 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=16
+XCH6 g1 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=16
+XCH7 g1 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=16
+XCH8 g1 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=16
+XCH9 g1 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=16
+XCH10 g1 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=16
+XCH11 g1 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=16
+XCH12 g1 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=16
 
 * INPUT PAIR
 XM1 load g1 tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 10 uA, gm/ID 21 at L 0.5 (tt)
@@ -103,7 +120,7 @@ XI2N az_on az_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 * kT over the gain times the load. The switch grounds the bottom plate, where it has the full supply as
 * gate drive at every vout level. With the switch open, vout still sees the bottom plate's own 9 fF to the
 * substrate through the load, which slows the analog mode's output by about 9 %.
-XCL vout load_bottom sky130_fd_pr__cap_mim_m3_1 w=17 l=17   $ 0.6 pF, five times vout's own, pole near 1.1 MHz
+XCL vout load_bottom sky130_fd_pr__cap_mim_m3_1 w=15 l=19.3   $ 0.6 pF, five times vout's own, pole near 1.1 MHz; 15 um across to fit the strip
 XSL load_bottom band_on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ Ron about 1.5 kOhm, far below the 40 kOhm at which it would undo the load
 
 * BAND DRIVERS
