@@ -28,7 +28,7 @@ timing:
 
 # CORE LAYOUT
 # Magic writes build/layout/core.gds; run from build/layout so that its cell files stay there.
-layout: $(BUILD)/layout/core.gds $(BUILD)/layout/reference.gds $(BUILD)/layout/latch.gds $(BUILD)/layout/channel.gds
+layout: $(BUILD)/layout/core.gds $(BUILD)/layout/reference.gds $(BUILD)/layout/latch.gds $(BUILD)/layout/channel.gds $(BUILD)/layout/pair.gds
 
 $(BUILD)/layout/core.gds: layout/core.tcl
 	@mkdir -p $(BUILD)/layout
@@ -42,13 +42,18 @@ $(BUILD)/layout/reference.gds $(BUILD)/layout/latch.gds: $(BUILD)/layout/%.gds: 
 	@test -s $@
 
 # STRIP AND PAIR
-# layout/channel.tcl stacks the leaves' GDS into the strip, writes its abstract, and abuts two strips as pair.
+# layout/channel.tcl stacks the leaves into the strip and writes its abstract; layout/pair.tcl abuts two strips.
+# Each script prints the cell's size last, so a script stopped by an error fails here.
 $(BUILD)/layout/channel.gds: layout/channel.tcl $(BUILD)/layout/core.gds $(BUILD)/layout/reference.gds $(BUILD)/layout/latch.gds
 	cd $(BUILD)/layout && $(MAGIC) $(CURDIR)/layout/channel.tcl < /dev/null > channel.log 2>&1 || { tail -20 channel.log; exit 1; }
-	@grep -q "^pair " $(BUILD)/layout/channel.log || { tail -20 $(BUILD)/layout/channel.log; exit 1; }
-	@test -s $(BUILD)/layout/channel.lef && test -s $(BUILD)/layout/pair.gds
+	@grep -q "^channel " $(BUILD)/layout/channel.log || { tail -20 $(BUILD)/layout/channel.log; exit 1; }
+	@test -s $(BUILD)/layout/channel.lef
 
-$(BUILD)/layout/channel.lef $(BUILD)/layout/pair.gds: $(BUILD)/layout/channel.gds
+$(BUILD)/layout/channel.lef: $(BUILD)/layout/channel.gds
+
+$(BUILD)/layout/pair.gds: layout/pair.tcl $(BUILD)/layout/channel.gds
+	cd $(BUILD)/layout && $(MAGIC) $(CURDIR)/layout/pair.tcl < /dev/null > pair.log 2>&1 || { tail -20 pair.log; exit 1; }
+	@grep -q "^pair " $(BUILD)/layout/pair.log || { tail -20 $(BUILD)/layout/pair.log; exit 1; }
 
 # Capacitance of the runs between the leaves, for the wire loads of cells/channel.spice
 join-loads: layout

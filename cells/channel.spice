@@ -2,13 +2,16 @@
 xcore vdd vss iref col ramp az band vaz vout core
 xreference vdd vss vout az ref reference
 xlatch vdd vss ref vout clk en dec latch
-xwires vout vss core_latch_wires
+xjoins vout ref az vss strip_joins
 .ends
 
 * WIRE LOADS
-* The run of vout from the core to the reference and the latch, which sit side by side.
-.subckt core_latch_wires vout vss
-Cw_vout vout vss 10f   $ wire-load estimate
+* The runs between the leaves, as the strip's extraction less its leaves' own (make join-loads). Each
+* leaf's own wiring comes with its layout.
+.subckt strip_joins vout ref az vss
+Cw_vout vout vss 0.170f   $ vout, core to reference and reference to latch, from the strip's extraction
+Cw_ref ref vss 0.045f   $ ref, reference to latch, from the strip's extraction
+Cw_az az vss 0.363f   $ az, core to reference, from the strip's extraction
 .ends
 
 .include core.spice

@@ -11,6 +11,15 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
+# Contact of one cut layer at (x, y) with square pads on the metals below and above it
+proc via {cut x y pad} {
+    foreach metal [dict get {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4}} $cut] {
+        rect $metal [expr {$x - $pad/2.0}] [expr {$y - $pad/2.0}] [expr {$x + $pad/2.0}] [expr {$y + $pad/2.0}]
+    }
+    set half [dict get {via1 0.13 via2 0.14 via3 0.16} $cut]
+    rect $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
 # A probed net: labelled, but no port, so that the abstract keeps to the schematic's pins
 proc probe {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
@@ -25,7 +34,7 @@ foreach leaf {core reference latch} {
 }
 set unit [cif scale out]
 set width 20.0
-set gap 2.0
+set gap 1.0
 
 proc bounds {cell} {
     load $cell
@@ -92,6 +101,20 @@ foreach {lower upper nets} {
     }
 }
 
+# LATCH VSS
+# The latch's upper vss track reaches its lower one only through their labels, which the strip does not
+# keep, so it is joined here on metal4 above the latch's left vss lane.
+set rails {}
+foreach {name layer x1 y1 x2 y2} [labels latch] {
+    if {$name eq "vss" && $layer eq "metal1"} {lappend rails [expr {($y1 + $y2) / 2 + $shift(latch)}]}
+}
+set rails [lsort -real $rails]
+load channel
+foreach y [list [lindex $rails 0] [lindex $rails end]] {
+    foreach cut {via1 via2 via3} {via $cut 1.2 $y 0.6}
+}
+rect m4 0.9 [lindex $rails 0] 1.5 [lindex $rails end]
+
 # PORTS
 # col and iref at the pixel edge, dec at the far edge, the shared nets on their crossing tracks.
 set metals {metal1 metal2 metal3 metal4 metal5}
@@ -132,25 +155,4 @@ puts [format "channel %.2f by %.2f um, %.1f um2" $width $length [expr {$width * 
 gds write channel.gds
 lef write channel.lef
 
-# PAIR
-# Two strips abutted, so that DRC and the crosstalk bench see the join. The shared nets' tracks meet at
-# x = 20 and keep the left strip's labels.
-load pair -silent
-foreach {side dx} {left 0 right $width} {
-    set dx [expr $dx]
-    rect {} $dx 0 $dx 0
-    getcell channel child 0 0
-    foreach {net x y1 y2} [list col 10.0 0 1.0 iref 16.0 0 1.0 dec 10.0 [expr {$length - 1.0}] $length] {
-        pin ${net}_$side m2 [expr {$dx + $x - 0.2}] $y1 [expr {$dx + $x + 0.2}] $y2
-    }
-    foreach {net spot} $probes {
-        lassign $spot layer x1 y1 x2 y2
-        probe x${side}_$net $layer [expr {$dx + $x1}] $y1 [expr {$dx + $x2}] $y2
-    }
-}
-foreach {net spot} $ports {
-    pin $net {*}$spot
-}
-puts [format "pair %.2f by %.2f um, %.1f um2" [expr {2 * $width}] $length [expr {2 * $width * $length}]]
-gds write pair.gds
 quit -noprompt
