@@ -104,6 +104,7 @@ set width 20.0
 # FLOORPLAN
 # Vertical metal2 lanes. vss, vdd, az and vout reach the top edge where the reference takes them.
 array set lane {
+    az_edge  0.9
     vaz_j    1.3
     col      2.3
     ramp     2.95
@@ -153,7 +154,7 @@ foreach {group length names gap} $groups {
     }
     set y [expr {$last($group) + $gap}]
 }
-set height [expr {$last(band) + 0.7}]
+set height [expr {$last(band) + 3.0}]
 
 # SHIELDS
 # vss rails on metal3 and metal4 along both edges, and metal3 sheets under the groups whose bottom
@@ -253,7 +254,7 @@ foreach kind $plan r [lsearch -all $plan *] {
         rect m1 [expr {$unit_x + 0.31}] [expr {$y + 2.60}] [expr {$unit_x + 8.27}] [expr {$y + $pitch + 0.28}]
     }
 }
-tap psubdiff psc 18.75 0.3 19.25 [expr {$row(25) + 2.58}]
+tap psubdiff psc 18.65 0.3 19.15 [expr {$row(25) + 2.58}]
 foreach r {2 8 14} {stack 19.0 [expr {$row($r) + 3.16}] {via1 via2} {0.32 0.4}}
 
 # PMOS MIRROR
@@ -306,7 +307,7 @@ via via1 $lane(vcn) 4.33 {0.32 0.26}
 vwire m2 $lane(vcn) 4.33 [expr {$row(4) + 1.5}]
 via via1 $lane(ref_mid) [expr {$upper_y + 1.44}] {0.26 0.32}
 vwire m2 $lane(ref_mid) [expr {$upper_y + 1.44}] [expr {$row(1) + 1.44}]
-tap psubdiff psc 1.0 0.3 19.25 0.8
+tap psubdiff psc 1.0 0.3 19.15 0.8
 stack 19.0 0.55 {via1 via2} {0.32 0.4}
 
 # col from its pin into the sink and round to its lane
@@ -531,10 +532,24 @@ via via1 [expr {$xb + 0.05}] [expr {$yb - 0.95}] {0.32 0.26}
 # switches and steps left onto its pin's lane above the tracks.
 set jog(vaz) 240.0
 set jog(tail) 245.0
-set jog(vout) [expr {$yi + 7.2}]
+set jog(vout) [expr {$yi + 8.5}]
 vwire m2 $lane(vdd) [expr {$row(0) + 1.3}] $height 0.4
 vwire m2 $lane(vss) [expr {$ramp_top + 0.4}] $height 0.4
-vwire m2 $lane(az) $az_y $height 0.4
+
+# az steps out to the edge under the vss rail past the band load, whose bottom plate floats in analog
+# CDS, and back onto its pin's lane above the load. Under the plate its falling edge at the end of
+# auto-zero reached vout through the load and left g2 0.5 mV low.
+set az_top [expr {$height - 1.2}]
+vwire m2 $lane(az) $az_y $drop(vout) 0.4
+vwire m2 $lane(az_edge) $drop(vout) $az_top 0.3
+vwire m2 1.35 [expr {$drop(vout) + 0.5}] [expr {$az_top - 0.5}] 0.2
+hwire m1 [expr {$drop(vout) + 0.6}] 1.35 $lane(vss) 0.26
+foreach x [list 1.35 $lane(vss)] {via via1 $x [expr {$drop(vout) + 0.6}] {0.26 0.32} {0.26 0.32}}
+foreach y [list $drop(vout) $az_top] {
+    hwire m1 $y [expr {$lane(az_edge) - 0.15}] [expr {$lane(az) + 0.16}] 0.3
+    foreach x [list $lane(az_edge) $lane(az)] {via via1 $x $y {0.26 0.32} {0.3 0.32}}
+}
+vwire m2 $lane(az) $az_top $height 0.4
 vwire m2 $lane(vaz) [expr {$row(1) + 1.3}] $jog(vaz)
 hwire m1 $jog(vaz) [expr {$lane(vaz_j) - 0.16}] [expr {$lane(vaz) + 0.16}]
 foreach x [list $lane(vaz) $lane(vaz_j)] {via via1 $x $jog(vaz) {0.32 0.26}}
@@ -547,7 +562,7 @@ hwire m2 $jog(vout) $lane(vout) $riser 0.4
 vwire m2 $lane(vout) $jog(vout) $height 0.4
 
 # vss shields on metal2 beside the gate bars and vout, tied to the hold group's sheet
-vwire m2 $lane(vss_r) $pair_bottom [expr {$yb + 0.45}] 0.4
+vwire m2 $lane(vss_r) $pair_bottom [expr {$height - 1.0}] 0.4
 vwire m2 $lane(shield) [expr {$jog(vout) + 0.6}] [expr {$last(g1) + 0.2}] 0.4
 foreach name [lrange $members(g1) 0 end-1] {
     foreach net {vss shield vss_r} {via via2 $lane($net) [expr {$unit_y($name) + 16.8}] 0.4}
