@@ -26,7 +26,7 @@ rramp ramp_src ramp 500
 xcore vdd_core 0 iref col ramp az 0 vaz vout core
 xreference vdd 0 vout az ref reference
 xlatch vdd 0 ref vout clk en dec latch
-xjoins vout ref az 0 strip_joins
+xjoins vout ref 0 strip_joins
 vclk clk 0 0
 ven en 0 0
 cdec dec 0 5f
