@@ -79,7 +79,7 @@ load channel -silent
 set y 0.0
 foreach leaf {core reference latch} {
     lassign [bounds $leaf] x1 y1 x2 y2
-    if {$x1 < -0.001 || $x2 > $width + 0.001} {puts "warning: $leaf spans x $x1 to $x2"}
+    if {$x1 < -0.001 || $x2 > $width + 0.001} {error "$leaf spans x $x1 to $x2, wider than the strip"}
     load channel
     rect {} 0 [expr {$y - $y1}] 0 [expr {$y - $y1}]
     getcell $leaf child 0 0
@@ -154,5 +154,4 @@ load channel
 puts [format "channel %.2f by %.2f um, %.1f um2" $width $length [expr {$width * $length}]]
 gds write channel.gds
 lef write channel.lef
-
 quit -noprompt
