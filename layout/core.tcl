@@ -408,7 +408,7 @@ hwire m2 $tail_y $lane(tail) [expr {$fx(4) + 0.55}]
 hwire m2 $vout_y [expr {$fx(2) - 0.55}] [expr {$riser + 0.2}]
 hwire m2 $vdd_y [expr {$tap_x1 + 0.1}] [expr {$tap_x2 + 0.4}]
 rect m1 [expr {$fx(1) - 0.3}] [expr {$load_bottom - 0.435}] [expr {$fx(4) + 0.3}] [expr {$load_bottom - 0.205}]
-hwire m2 $drop(g2) [expr {$fx(2) - 0.2}] [expr {$fx(3) + 0.2}] 0.4
+hwire m2 $drop(g2) [expr {min($fx(2), $g2_x) - 0.2}] [expr {max($fx(3), $g2_x) + 0.2}] 0.4
 hwire m2 $drop(g1) [expr {$fx(1) - 0.2}] [expr {$fx(4) + 0.2}] 0.4
 
 foreach x [list $tap_x1 $tap_x2] {
