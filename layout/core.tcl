@@ -345,15 +345,17 @@ hwire m1 86.2 1.8 [expr {$diode_x - 0.28}]
 # PREAMPLIFIER
 # The pair stands under the last g2 units with its gate contacts on top, facing the junction, and the
 # PMOS load below it on the same finger pitch, so that every drain drops straight onto its load.
+# Each finger is two devices of 5 um (pair) or 3.75 um (load) stacked on one gate, bridged in poly
+# and metal1. Single 10 and 7.5 um fingers fall in other model bins, which cost 5 % of the gain
+# and 2.5 dB of supply rejection at ss_cold on the extracted core.
 set load_l 0.5
 set finger_pitch 1.78
 set amp_x 12.0
-set pair_w 10.0
+set stack_gap 0.4
 set pair_top 283.6
-set pair_bottom [expr {$pair_top - $pair_w}]
-set load_w 7.5
-set load_top 272.85
-set load_bottom [expr {$load_top - $load_w}]
+set pair_bottom [expr {$pair_top - 10.0 - $stack_gap}]
+set load_top [expr {$pair_bottom - 0.75}]
+set load_bottom [expr {$load_top - 7.5 - $stack_gap}]
 set load_half [expr {$load_l / 2 + 0.29}]
 set tap_x1 [expr {$amp_x - 5.89}]
 set tap_x2 [expr {$amp_x + 5.39}]
@@ -362,6 +364,19 @@ set tail_y [expr {$pair_bottom + 1.5}]
 set vout_y [expr {$pair_bottom + 6.5}]
 set vdd_y [expr {$load_bottom + 3.0}]
 set gate_y [expr {$pair_top + 0.275}]
+
+# Two devices of width w on one gate from diffusion bottom y; offsets are those of the kit's generator
+proc finger {device names x y w l half below above contacts} {
+    set gap $::stack_gap
+    lassign $contacts lower upper
+    place $device [lindex $names 0] [expr {$x - $half}] [expr {$y - $below}] w $w l $l nf 1 guard 0 {*}$lower
+    place $device [lindex $names 1] [expr {$x - $half}] [expr {$y + $w + $gap - $above}] w $w l $l nf 1 guard 0 {*}$upper
+    rect poly [expr {$x - $l/2}] [expr {$y + $w}] [expr {$x + $l/2}] [expr {$y + $w + $gap}]
+    foreach side {-1 1} {
+        set strip [expr {$x + $side * ($l/2 + 0.145)}]
+        rect m1 [expr {$strip - 0.115}] [expr {$y + $w - 0.1}] [expr {$strip + 0.115}] [expr {$y + $w + $gap + 0.1}]
+    }
+}
 
 set names {A {XM1_1 XM1_2 XM3_1 XM3_2} B {XM2_1 XM2_2 XM4_1 XM4_2}}
 foreach kind {dummy A B B A dummy} k {0 1 2 3 4 5} {
@@ -374,10 +389,10 @@ foreach kind {dummy A B B A dummy} k {0 1 2 3 4 5} {
         set pair_name [lindex [dict get $names $kind] [expr {$k > 2}]]
         set load_name [lindex [dict get $names $kind] [expr {2 + ($k > 2)}]]
     }
-    place sky130_fd_pr__nfet_01v8_lvt $pair_name [expr {$x - 0.54}] [expr {$pair_bottom - 0.13}] \
-        w $pair_w l 0.5 nf 1 guard 0 topc 1 botc 0
-    place sky130_fd_pr__pfet_01v8 $load_name [expr {$x - $load_half - 0.18}] [expr {$load_bottom - 0.5}] \
-        w $load_w l $load_l nf 1 guard 0 topc 0 botc 1
+    finger sky130_fd_pr__nfet_01v8_lvt [list ${pair_name}a ${pair_name}b] $x $pair_bottom 5 0.5 0.54 0.13 0.13 \
+        {{topc 0 botc 0} {topc 1 botc 0}}
+    finger sky130_fd_pr__pfet_01v8 [list ${load_name}a ${load_name}b] $x $load_bottom 3.75 $load_l \
+        [expr {$load_half + 0.18}] 0.5 0.31 {{topc 0 botc 1} {topc 0 botc 0}}
     set pair_drain [expr {$x - 0.395}]
     set load_drain [expr {$x - $load_half + 0.145}]
     via via1 [expr {$x + $load_half - 0.145}] $vdd_y {0.26 0.32}
