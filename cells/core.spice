@@ -118,8 +118,9 @@ XI2N az_on az_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 * BAND LIMIT
 * In digital CDS the load sets the preamplifier's pole and with it the compare-mode noise, which goes as
 * kT over the gain times the load. The switch grounds the bottom plate, where it has the full supply as
-* gate drive at every vout level. With the switch open, vout still sees the bottom plate's own 9 fF to the
-* substrate through the load, which slows the analog mode's output by about 9 %.
+* gate drive at every vout level. With the switch open, vout still sees the bottom plate's own 22 fF through
+* the load, which slows the analog mode's output. Most of it is the metal2 lanes that pass under the plate
+* to the strip's top edge.
 XCL vout load_bottom sky130_fd_pr__cap_mim_m3_1 w=15 l=19.3   $ 0.6 pF, five times vout's own, pole near 1.1 MHz; 15 um across to fit the strip
 XSL load_bottom band_on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ Ron about 1.5 kOhm, far below the 40 kOhm at which it would undo the load
 
