@@ -426,10 +426,12 @@ rect m1 [expr {$fx(1) - 0.3}] [expr {$load_bottom - 0.435}] [expr {$fx(4) + 0.3}
 hwire m2 $drop(g2) [expr {min($fx(2), $g2_x) - 0.2}] [expr {max($fx(3), $g2_x) + 0.2}] 0.4
 hwire m2 $drop(g1) [expr {$fx(1) - 0.2}] [expr {$fx(4) + 0.2}] 0.4
 
+# The pair's taps rise on metal1 beside the gate jumpers as their vss shield.
 foreach x [list $tap_x1 $tap_x2] {
     tap psubdiff psc $x [expr {$pair_bottom + 0.2}] [expr {$x + 0.5}] $pair_top
     tap nsubdiff nsc $x $load_bottom [expr {$x + 0.5}] [expr {$load_top - 0.2}]
     via via1 [expr {$x + 0.25}] $vdd_y {0.26 0.32}
+    rect m1 [expr {$x + 0.15}] [expr {$pair_top - 0.2}] [expr {$x + 0.35}] [expr {$drop(g1) + 1.5}]
 }
 rect nwell [expr {$tap_x1 - 0.2}] [expr {$load_bottom - 0.7}] [expr {$tap_x2 + 0.7}] [expr {$load_top + 0.35}]
 foreach {net y} [list vss [expr {$pair_bottom + 4.0}] vdd [expr {$load_bottom + 4.0}]] {
