@@ -101,20 +101,6 @@ foreach {lower upper nets} {
     }
 }
 
-# LATCH VSS
-# The latch's upper vss track reaches its lower one only through their labels, which the strip does not
-# keep, so it is joined here on metal4 above the latch's left vss lane.
-set rails {}
-foreach {name layer x1 y1 x2 y2} [labels latch] {
-    if {$name eq "vss" && $layer eq "metal1"} {lappend rails [expr {($y1 + $y2) / 2 + $shift(latch)}]}
-}
-set rails [lsort -real $rails]
-load channel
-foreach y [list [lindex $rails 0] [lindex $rails end]] {
-    foreach cut {via1 via2 via3} {via $cut 1.2 $y 0.6}
-}
-rect m4 0.9 [lindex $rails 0] 1.5 [lindex $rails end]
-
 # PORTS
 # col and iref at the pixel edge, dec at the far edge, the shared nets on their crossing tracks.
 set metals {metal1 metal2 metal3 metal4 metal5}

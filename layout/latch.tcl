@@ -416,6 +416,13 @@ foreach side {0 1} {
     rect m2 [expr {$x - 0.16}] [expr {$gate_y - 0.13}] [expr {$x + 0.16}] [expr {$pair_y + ($side ? 1 : -1) * $gate_off + 0.25}]
 }
 
+# UPPER VSS RAIL
+# Joined to the lower one on metal4 beside the left lanes, so that it never leans on the substrate.
+foreach y [list [expr {$vss1 + 0.5}] $vss2] {
+    foreach cut {via1 via2 via3} {via $cut 1.2 $y 0.6}
+}
+rect m4 0.9 [expr {$vss1 + 0.5}] 1.5 $vss2
+
 # PORTS
 pin vss m2 2.8 0 3.2 1.0
 pin vdd m2 4.8 0 5.2 1.0
