@@ -9,8 +9,9 @@ XI2N az_d az_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 
 * SAMPLE SWITCH
 * Closed with az, so ref holds vout's own level at the end of auto-zero instead of vaz. Two switches in
-* series, and while they are open XH holds the node between them near vdd, so the inner switch sees a
-* negative gate-source voltage and leaks almost nothing into ref whatever vout does. A single switch let
+* series, and while they are open XH pulls the node between them to about a threshold below vdd, above
+* ref, so the inner switch sees a negative gate-source voltage and leaks almost nothing into ref whatever
+* vout does. A single switch let
 * a vout at 0 V pull ref down 2.4 mV over a digital conversion at ff_hot.
 XS1 vout az_d tee vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94   $ twice the inner width, so the pair stays near 90 kOhm at ss_cold
 XS2 tee az_d ref vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
