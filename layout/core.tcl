@@ -347,7 +347,7 @@ hwire m1 86.2 1.8 [expr {$diode_x - 0.28}]
 # PMOS load below it on the same finger pitch, so that every drain drops straight onto its load.
 # Each finger is two devices of 5 um (pair) or 3.75 um (load) stacked on one gate, bridged in poly
 # and metal1. Single 10 and 7.5 um fingers fall in other model bins, which cost 5 % of the gain
-# and 2.5 dB of supply rejection at ss_cold on the extracted core.
+# and 2.7 dB of supply rejection at ss_cold on the extracted core.
 set load_l 0.5
 set finger_pitch 1.78
 set amp_x 12.0
