@@ -139,7 +139,7 @@ setplot $store
 
 * SHIFTS AT THE CHANNEL INPUT
 * Each crossing is placed within its clock by interpolating the gate difference between the two
-* decisions that bracket it, at the mean of all the bracketing samples, as benches/offset_dcds.sp does.
+* decisions that bracket it, at the mean of all the bracketing samples, as benches/offset.sp does.
 * Analog CDS reads the first ramp of passes 0 and 1. Digital CDS reads signal less reset of passes 2
 * and 3, since a step before both decisions would cancel in the code.
 if found = 8 & ready = 1

@@ -4,11 +4,13 @@ Design review of the channel plan
 The plan was reviewed for headroom, range, stability and start-up at the worst corner, for the
 sequencer's cases and for the CPU time of the runs. A second reading of the plan added two cases on the
 sequencer (S1 and S2). A review of the first landing's netlists and benches, with a waveform run of the
-channel at ss_cold, added R1 to R6. A review of the drawn core, the model and the logic added R7 to R12,
-of which R10 (a column strip that tiles) is left for later work and has no test yet, and R8 (supply
-rejection) is met at tt and ff_hot but still short at ss_cold, where it stays in signoff/pending. Each
-row gives the failing case, its severity, the fix and the test or run that covers it. Results are those
-of the runs named in doc/notes.md.
+channel at ss_cold, added R1 to R6. A review of the drawn core, the model and the logic added R7 to R12.
+A review of the column counter, both CDS modes, the held reference and the band limit, with the plan for
+the column strip and the bank's ramp buffer, added R13 to R21. R10 (a column strip that tiles), R15,
+R16 and R20 are fixed. R8 (supply rejection) is met at tt and ff_hot but still short at ss_cold, where
+R14 traces it and the rows stay in signoff/pending. R13, R17 to R19 and R21 are later work and have no
+test yet. Each row gives the failing case, its severity, the fix and the test or run that covers it.
+Results are those of the runs named in doc/notes.md.
 
 .. list-table::
    :header-rows: 1
@@ -187,16 +189,19 @@ of the runs named in doc/notes.md.
    * - R10
      - The core is 131 by 195 um and can't tile at a column pitch.
      - medium
-     - Not fixed here. The core and latch drawn as one strip of a column's width is later work.
-     - none yet; two abutted columns and a two-column extraction are planned with the strip
+     - The core, the reference and the latch are drawn as leaves 20 um wide and stacked into the strip
+       `channel`, 20 by 690 um, with vdd, vss, ramp, clk, az, band and en on tracks that cross it, col and
+       iref at the pixel edge and dec at the far edge. Two strips abut as the cell `pair`.
+     - signoff/core.toml, latch.toml, reference.toml, channel.toml (overdrive rows on the extracted strip
+       and its LEF) and pair.toml (DRC across the join and the crosstalk row)
    * - R11
      - overdrive_low drove a fixed 7.2 mV (later 6.75 mV) at the pins from an attenuation that was
        not the extracted core's, and startup.sp repeated the core-to-latch wire loads by hand.
      - low
      - overdrive_low measures the attenuation and the gain in its own first run and drives
        0.5 mV times the attenuation times the lesser of that gain and the preamp_gain floor of 30.
-       The wire loads are one subcircuit, core_latch_wires in cells/channel.spice, used by the
-       channel and by startup.sp.
+       The wire loads are one subcircuit, strip_joins in cells/channel.spice (the runs between the
+       strip's leaves, from its extraction), used by the channel and by startup.sp.
      - rows overdrive_low_time and overdrive_low_correct; startup
    * - R12
      - The sequence timing was written three times and ngspice figures were parsed in three places;
@@ -208,3 +213,73 @@ of the runs named in doc/notes.md.
      - tests/test_timing.py fails when the package differs from the source or when a timing number
        is written elsewhere in rtl/, benches/ or model/; tests/test_channel_deck.py fails when a
        committed deck or benches/column_bench.inc differs from the generator's output
+   * - R13
+     - The column's digital part draws 166.5 uW at 50 MHz, 2.4 times the analog column, 95 % of it in
+       the clock tree and the flops' internal power.
+     - medium
+     - Not fixed here. A bank sequencer shared by the columns and a per-column part whose counter clock
+       is gated by the lock, placed at the strip's width, are later work.
+     - none yet; the flow's power of the digital part is recorded at each landing
+   * - R14
+     - Supply rejection at ss_cold is 38.5 dB: with g1 and g2 held, vout follows the supply by 1.34,
+       which the held reference (0.97) can't follow, and the excess was not traced to a device.
+     - medium
+     - Traced (doc/notes.md, trace of vout's supply gain). Only the mirror load carries the supply into
+       vout. M1 works at 0.23 V of Vds at ss_cold, under the diode node at VDD - VSG, while M2 sits at
+       the auto-zero level, so M1's drain conductance is 1.6 times M2's and gives vout 1.41 V per volt.
+       With equal drain conductances the same equations give 0.97 to 1.03 at every corner. The change it
+       points at, a cascode on both drains of the pair or a differential preamplifier, is the third
+       attempt and later work; psr_analog and psr_dcds stay in signoff/pending at ss_cold.
+     - psr_trace bench (`make psr-trace`, schematic core, every corner); psr bench
+   * - R15
+     - 22 um MIM units don't fit a 20 um strip. C_pix and C_ramp alternating three and three leave
+       their centroids a unit apart, and g2's plates would face the neighbour's col across the join.
+     - medium
+     - Units 15 um wide with grounded metal3 and metal4 shield rails along both long edges, C_pix and
+       C_ramp as six half units each in ABBA order along the column (P R R P, three times), stacked over
+       the devices. The core is 20 by 525 um, and every row was run again on its extraction.
+     - signoff/core.toml; every row of signoff/siecol.toml; the pair's crosstalk row
+   * - R16
+     - A 0.5 V step on one neighbour understates the array: a saturated column falls about 0.75 V, and
+       each column has two neighbours.
+     - medium
+     - The crosstalk bench drops the aggressor's column over its full swing during the victim's ramp,
+       in each direction across the join, and the row holds the two shifts together to 0.05 mV.
+     - row crosstalk in signoff/pair.toml; fault fault_g2_at_edge, which runs g2 along the long edge and
+       fails it
+   * - R17
+     - A ramp buffer built as a follower has a gain of 0.8 to 0.87, which moves a 200 mV conversion by
+       30 to 50 mV and shows as bands every 128 columns.
+     - high
+     - Later work: a closed loop of unity gain, with rows for gain within 0.1 % and phase margin at
+       both loads.
+     - none yet
+   * - R18
+     - One aggressor instance with m=127 on one bench pixel and one reference starves the pixel, and a
+       dropped m would pass the streak row by construction.
+     - medium
+     - Later work: the aggressors' pixel and reference multiplied with the channel, and the bench
+       prints the aggressors' supply current over one column's.
+     - none yet
+   * - R19
+     - A streak row of 0.1 mV is ten times what the plan allows for row noise, and codes can't show
+       10 uV.
+     - medium
+     - Later work: a streak row of 10 uV read on the far column's ramp pin as the difference of two
+       runs, and the buffer's output impedance as a figure.
+     - none yet
+   * - R20
+     - A column that falls 100 mV before the reset ramp raises reset_miss, but its code reads 58 to
+       81 mV, a dim grey where the pixel is saturated.
+     - medium
+     - The counter loads full scale (2047) whenever a flag is set: a reset ramp that never crossed, a
+       signal ramp that ran out, or a count past the top. A sun reads white without the readout's help.
+     - logic bench case digital_black_sun (and every flagged case of the bench); channel_sun
+       (`make sun`), one transistor run recorded in doc/notes.md
+   * - R21
+     - A 420 mV pixel step on the product's full ramp reads 1.8 to 2.3 mV of code error, because the
+       benches read the column's ideal 1.18 us after the transfer while it still slews.
+     - medium
+     - Later work: the ideal taken from the column at the decision instants, and a digital case near
+       the top of the column's linear range on the product's ramp.
+     - none yet

@@ -53,14 +53,21 @@ def test_conversion_decks_take_the_band_from_the_column_logic(deck):
     assert column[0][ports("benches/column.inc", "column_cosim").index("band")] == "band"
 
 
-@pytest.mark.parametrize("deck", ["noise.sp", "azloop.sp", "offset_dcds.sp", "overdrive_quiet.sp"])
+@pytest.mark.parametrize("deck", ["noise.sp", "azloop.sp", "offset.sp", "overdrive_quiet.sp"])
 def test_low_noise_benches_drive_the_band_pin(deck):
     text = (ROOT / "benches" / deck).read_text()
     assert band_node(text) == {"band"}
     assert re.search(r"(?m)^vband band 0 \{.*vdd\}$", text)
 
 
-@pytest.mark.parametrize("deck", ["offset.sp", "overdrive.sp", "overdrive_low.sp", "preamp.sp", "sink.sp",
+def test_offset_bench_keeps_the_band_limit_out_of_its_analog_pass():
+    # the first pass (fine = 0) gives the analog offset, the second the digital one with the load in
+    text = (ROOT / "benches" / "offset.sp").read_text()
+    assert re.search(r"(?m)^\.param fine=0$", text)
+    assert re.search(r"(?m)^vband band 0 \{fine\*vdd\}$", text)
+
+
+@pytest.mark.parametrize("deck", ["overdrive.sp", "overdrive_low.sp", "preamp.sp", "sink.sp",
                                   "startup.sp", "kickback.sp"])
 def test_analog_benches_keep_the_band_limit_out(deck):
     path = ROOT / "benches" / deck

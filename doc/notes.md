@@ -522,6 +522,102 @@ A capacitance on vout during auto-zero now costs phase margin: an ideal 1 pF the
 and 55 deg (azloop, schematic), against 92, 65 and 93 deg without XRS, so a switched load on vout must be
 off while az is high.
 
+## Column strip
+The core, the reference and the latch are drawn as leaves 20 um wide and stacked into the strip
+`channel` (layout/channel.tcl), with the pair of two abutted strips in layout/pair.tcl. Figures in this
+section come from `signoff sim` and `signoff run` on the extracted leaves of the commit named, or on the
+schematic where the entry says so.
+
+### Core leaf
+- Seen: LVS short from vdd to vss in the first assembly. Cause: the drain joints were drawn on the
+  dummy fingers as well, which tied the pair's dummies (vss) to the load's (vdd). Magic's `select short
+  vdd vss` found the path. Fix: joints on the active fingers only.
+- Seen: LVS, the band drivers reached vss only through the substrate. Cause: the right vss lane stopped
+  below their rail. Fix: the lane runs up past it.
+- Seen: a 276 fF net in the extraction. Cause: the metal4 shield rails had no via3 down to the metal3
+  rails and floated. Fix: via3 ties every 10 um on the left rail and every 20 um on the right.
+- Seen: DRC on the first draw. Causes: metal3 and metal4 wider than 3 um need 0.4 um of spacing, via2
+  wanted more metal2 around it, the kit's pfet cells carry their own n-well, implant slivers between the
+  pair's and the load's taps, 0.26 um via1 pads, a metal1 notch in the band drivers, and the array tap's
+  p+ implant 0.625 um from the long edge. Fix: each spaced or widened, the tap moved 0.1 um inward.
+- Seen: trip_tt missed in the first bench run, 1.16 to 1.26 mV. At the end of auto-zero g2 stepped
+  0.64 mV against 0.02 mV on g1. Cause: the az lane ran under the band load's bottom plate, which floats
+  in analog CDS (2.15 fF), and beside vout (0.70 fF), so az's falling edge reached vout and g2. Fix: az
+  steps out under the edge vss rail past the load, with metal2 vss shields beside it and between az and
+  vout.
+- Seen: gain 5 % lower and the supply rejection at ss_cold 2.7 dB lower with single 10 um pair fingers
+  and 7.5 um load fingers. Cause: those widths fall in other bins of the kit's models than the 5 and
+  3.75 um fingers of the schematic. Fix: each finger is two stacked 5 or 3.75 um devices on one gate.
+- MIM units are 15 um wide, not 16. The kit's MIM cell adds 1.86 um of bottom plate for its contact
+  strip, and at 15 um the plates span x 1.57 to 18.43, so col keeps 1.5 um from both long edges. C_hold
+  is 12 half units (15 x 30 um would give only 0.917 pF).
+- The trip error and the mean of the analog offset are 0.3 to 0.5 mV higher than on the old core (trip
+  at tt on the schematic latch 0.66, 0.50, 0.77 mV against 0.16, 0.02, 0.25 mV). The old layout had
+  3.1 fF from az to vaz, which pulled g1 down as the switches opened and partly balanced the step on g2,
+  and the new one has none. Both rows are still met.
+- The old layout's 38.5 dB of supply rejection at ss_cold came from its finger widths, not its wiring:
+  the schematic gives 35.6 dB, and the old extraction with all of g1's and g2's wiring removed still
+  gave 38.5 dB.
+
+### Reference leaf
+- Seen: reference_drift missed at ff_hot with one lvt switch (w 0.84 um): -2.41 mV with vout at 0 V
+  over a digital conversion, against -0.16 mV at tt. Cause: subthreshold leakage of the switch, whose
+  gate and vout side both sit at 0 V. Fix: a T-switch (XS1, w 1.68 um, in series with XS2, w 0.84 um)
+  whose middle node XH pulls up while az is low, from a third inverter, so that it turns on only once
+  both switches are open. The drift is now -0.066, -0.061 and -0.146 mV with vout at 0 V, and 0.003,
+  -0.007 and -0.038 mV at vdd (tt, ss_cold, ff_hot, extracted). The injection step when az falls went
+  from -0.39 to +0.19 mV at tt.
+- Seen: DRC capm.11 and capm.2b with metal3 shield rails beside the hold. Cause: metal3 must keep 1.2 um
+  from a MIM's bottom plate and 1.34 um from its top plate. Fix: no metal3 rails in the reference; the
+  hold's vdd bottom plates and a metal4 vss rail shield ref.
+- Seen: LVS joined az to the T-switch's middle node. Cause: a stray via1 where a switch stub crosses
+  the az riser. Fix: removed.
+
+### Latch leaf
+- Seen: latch bench, every crossed 6.8 mV decision wrong at every corner. Cause: clk_sa's track ran
+  beside out_p only (1.38 fF against 0.71 fF on out_n), and the tail's beside drain_p only (2.56 fF
+  against 1.83 fF), which is a 6.8 mV offset and more. Fix: the drain pair and the stack pair each share
+  a row, clk_sa runs between out_p and out_n with free rows outside, and the tail drops through a via
+  stack at its switch.
+- Seen: LVS, copy open. Cause: a loop bound dropped the bottom bar of the last pair of resistor
+  segments. Fix: the bound.
+- Seen: DRC, tap and li spacing where the vss rail's tap overlapped the pair ring's, and metal3 spacing
+  of clk and en on neighbouring rows. Fix: the rail 0.3 um above the ring, joined on metal1, and clk and
+  en two rows apart.
+- Seen: strip LVS, a device of the latch reached vss only through the substrate. Cause: the latch's
+  upper vss rail met the lower one only through their labels, which the strip does not keep. Fix: a via
+  stack on each rail at x = 1.2 um and a metal4 strap between them, in the latch.
+- The drawn latch decides in 1.8 to 2.7 ns at 0.5 mV of overdrive (0.9 to 1.3 ns on the schematic),
+  because its drain and output nodes carry about 7 fF of wiring each. It stays well within 10 ns.
+  Its extra wiring also adds about 9 uW to the channel at tt.
+
+### Strip and pair
+- Seen: Magic refused probe labels such as xcore/g2. Fix: probe labels take the flat netlist's names
+  (xcore_g2, xleft_xcore_g2), and are not made ports, which would add LEF pins that the schematic lacks.
+- Seen: leaves placed off their origin. Cause: getcell places a cell by its bounding box. Fix: getcell
+  with the child's origin after resetting the box in the loaded cell.
+- Seen: the LEF's size came out at twice the strip's. Cause: the FIXED_BBOX property. Fix: dropped; the
+  leaves span exactly 0 to 20 um.
+- Seen: the pair's LVS found res_generic_po. Cause: a second `gds write` in one Magic session lost the
+  high-resistance implant (86/20) of resistors read from GDS. Fix: the pair is written by its own script
+  in a session of its own. Two leaves share kit device cell names, so `gds unique true` renames the later
+  copy.
+- Seen: the crosstalk bench lost results between its runs. Cause: ngspice keeps `let` vectors in the
+  plot of the run. Fix: the results are made before the first run.
+- Seen: the planted g2-at-edge slip shorted g2 to vss once the core's gate bar followed g2's trunk.
+  Fix: the patch adds an edge trunk that joins the drop at g2's own x.
+- The runs between the leaves carry 0.137 fF (vout) and 0.045 fF (ref) by the strip's extraction less
+  the leaves' own (`make join-loads`), in place of the old 10 fF estimate on vout. az's jumper reads
+  -0.04 fF, below what the difference resolves, and has no load.
+- Crosstalk on the extracted pair (commit 1476185): left on right 0.04, 0.08 and -0.06 uV, right on
+  left -5.00, -3.33 and -7.15 uV at tt, ss_cold and ff_hot; the row's sum 5.05, 3.41 and 7.21 uV against
+  0.05 mV. The g2 - g1 part alone is -0.89, -0.56 and -1.13 uV, so most of the right-on-left shift
+  reaches the latch's input sections, likely from the aggressor's gate_n lane at x = 2.6 um across the
+  join from the victim's gate_p lane at x = 17.4 um; it was not traced further. With the slip the row
+  reads 0.99, 0.78 and 1.15 mV. The bench resolves better than 0.01 uV (rerun at reltol 1e-6) and gives
+  0.06 to 0.11 uV on the schematic pair. At ss_cold the aggressor's column falls to 0.02 V, lower than a
+  saturated pixel's 0.11 V, since the bench drives its floating diffusion 0.93 V down at every corner.
+
 ## Recorded runs
 Through `signoff sim` unless said otherwise. The runs above the line of the extracted core were made on
 the schematic, before the core was drawn; the others use the extracted core with the latch's schematic.
