@@ -135,7 +135,9 @@ histogram: venv
 plots: venv layout
 	$(VENV)/bin/python doc/plot_sink.py --runs $(RUN)/spec/sink
 	$(VENV)/bin/python model/plot_trip.py --run $(RUN)
-	$(PYTHON_EXE) doc/plot_core.py $(BUILD)/layout/core.gds doc/core.png --width 600
+	$(PYTHON_EXE) doc/plot_core.py $(BUILD)/layout/core.gds doc/core.png --width 1200 --turn
+	$(PYTHON_EXE) doc/plot_core.py $(BUILD)/layout/channel.gds doc/strip.png --width 1600 --turn
+	$(PYTHON_EXE) doc/plot_core.py $(BUILD)/layout/pair.gds doc/pair_join.png --width 500 --window 0 255 40 315
 
 clean:
 	rm -rf $(BUILD)

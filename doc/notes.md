@@ -401,6 +401,10 @@ and the pair's and the mirror's conductances from the same operating point give 
   diode node lies above vout and the sign turns over (0.87).
 - With M1's drain conductance equal to M2's, the same equations give 0.97 to 1.03 at every corner,
   close to the held reference's 0.97, which would put the trip's supply rejection well over 40 dB.
+- The trace runs on the schematic, whose pair and load are single devices of 20 and 15 um. The drawn
+  core splits them into 5 and 3.75 um fingers, which fall in other bins of the kit's models, and its
+  model bench's supply run gives vout 1.02, 1.30 and 0.90 per volt at tt, ss_cold and ff_hot (CI run of
+  commit 70764b9). The mechanism is the same, and the drawn core is 3 dB better at ss_cold.
 - The change this points at: keep both drains of the pair at the same voltage at every corner, for
   example by cascoding M1 and M2 (which the bank plan also names for M2's kick on the ramp), or make the
   preamplifier differential. It is a core change after which every row reruns, so it is the third
@@ -609,7 +613,7 @@ schematic where the entry says so.
 - The runs between the leaves carry 0.137 fF (vout) and 0.045 fF (ref) by the strip's extraction less
   the leaves' own (`make join-loads`), in place of the old 10 fF estimate on vout. az's jumper reads
   -0.04 fF, below what the difference resolves, and has no load.
-- Crosstalk on the extracted pair (commit 1476185): left on right 0.04, 0.08 and -0.06 uV, right on
+- Crosstalk on the extracted pair (commit 1476185, and the same in the CI run of commit 70764b9): left on right 0.04, 0.08 and -0.06 uV, right on
   left -5.00, -3.33 and -7.15 uV at tt, ss_cold and ff_hot; the row's sum 5.05, 3.41 and 7.21 uV against
   0.05 mV. The g2 - g1 part alone is -0.89, -0.56 and -1.13 uV, so most of the right-on-left shift
   reaches the latch's input sections, likely from the aggressor's gate_n lane at x = 2.6 um across the
@@ -662,3 +666,10 @@ the schematic, before the core was drawn; the others use the extracted core with
 | digital CDS with the band limit in | the same CI run, channel_dcds, offset_dcds, overdrive_quiet, azloop | code errors at -2 mV, dark, 50 mV, 200 mV: tt -0.094, -0.003, -0.140, -0.027 mV; ss_cold -0.211, -0.002, -0.021, 0.029 mV; ff_hot 0.022, -0.003, -0.010, 0.191 mV; residual offset mean -/+ 3 sigma within -0.0071 and -0.0003 mV; 0.5 mV overdrive 0.90 to 1.36 ns with no wrong decision; loop margin 94, 77, 94 deg |
 | noise histogram and fixed-pattern noise | `make histogram fpn RUN=` the CI run's build/signoff/siecol | model, tt: analog sigma 207.7 uV against the bench's 195.7 uV, digital 129.5 uV against 91.5 uV (two quantisations, and the analog mode's pole in the model); analog FPN 148.2 uV (offsets mean 198.7 uV, sigma 148.0 uV), digital FPN 0.75 uV dark and 1.38 uV at 200 mV |
 | CI, 8 cores, after the model bench's decks were folded onto one loaded core | `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit 972b682 | passed: SIGNOFF PASS on signoff/core.toml, SIGNOFF OPEN on signoff/siecol.toml with the same two open supply rows; model_trip, model_gain, dcds_model, noise, dcds_noise and psr equal to those of the ecad405 run; 7 of 7 faults caught, 231 tests passed; spec 1071 s, faults 349 s, the whole of CI 1503 s (25.1 min) |
+| **column strip from here on: extracted core, reference and latch** | | |
+| CI, 8 cores, column strip | `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit 70764b9 | passed in 1724.5 s (28.7 min): SIGNOFF PASS on signoff/core.toml (10,494 um2, 1,425 fF of wiring), reference.toml, latch.toml, channel.toml (13,799 um2) and pair.toml (27,599 um2); SIGNOFF OPEN on signoff/siecol.toml with 32 of 34 rows met and only psr_analog and psr_dcds failing, at ss_cold, as signoff/pending lists them; 7 of 7 faults of siecol caught (ramp_beside_g1 by trip_tt, 4.01 mV) and fault_g2_at_edge caught by crosstalk (0.78 to 1.15 mV); 264 tests passed. siecol ran in the background: spec 1266 s, faults 421 s; beside it pair spec 172 s and faults 164 s, channel spec 111 s |
+| offsets of both modes, one bench | the same CI run, offset (30 fixed-seed samples at each corner, both passes) | analog residual mean -/+ 3 sigma 0.12 to 1.04, -0.05 to 0.86 and 0.26 to 1.22 mV; digital -0.0009 to 0.0018, -0.0015 to 0.0015 and -0.0012 to 0.0018 mV at tt, ss_cold, ff_hot. The coarse pass is the former offset bench's ramp up to 3.25 mV past auto-zero, so the analog figure is that bench's, which is gone |
+| noise histogram and fixed-pattern noise | `make histogram fpn RUN=` the CI run's build/signoff/siecol | model, tt: analog sigma 190.8 uV against the bench's 177.0 uV, mean trip 0.59 mV; digital 146.7 uV against 86.9 uV; analog FPN 154.0 uV (offsets mean 582 uV, sigma 154 uV), digital FPN 0.45 uV dark and 1.25 uV at 200 mV |
+| bright pixel during reset (R20) | `make sun` at commit 70764b9 | tt, digital CDS: the column fell 104.7 mV between auto-zero and the reset ramp, the reset ramp never crossed, and the code read 2047 with reset_miss set, over_range clear and no output garbled |
+| supply gain trace (R14) | `make psr-trace` at commit 2ec0bd6 | schematic core: vout 1.019, 1.406 and 0.870 per volt of supply at tt, ss_cold and ff_hot; see Trace of vout's supply gain |
+
