@@ -26,17 +26,18 @@ $(BUILD)/column_bench.vvp: $(RTL) timing/timing.toml
 timing:
 	$(PYTHON) timing/timing.py
 
-# CORE LAYOUT
-# Magic writes build/layout/core.gds; run from build/layout so that its cell files stay there.
+# LAYOUT
+# Magic writes build/layout/CELL.gds; run from build/layout so that its cell files stay there. The leaves
+# share the paint helpers of layout/paint.tcl.
 layout: $(BUILD)/layout/core.gds $(BUILD)/layout/reference.gds $(BUILD)/layout/latch.gds $(BUILD)/layout/channel.gds $(BUILD)/layout/pair.gds
 
-$(BUILD)/layout/core.gds: layout/core.tcl
+$(BUILD)/layout/core.gds: layout/core.tcl layout/paint.tcl
 	@mkdir -p $(BUILD)/layout
 	cd $(BUILD)/layout && $(MAGIC) $(CURDIR)/layout/core.tcl > core.log 2>&1 || { tail -20 core.log; exit 1; }
 	@test -s $@
 
 # STRIP LEAVES
-$(BUILD)/layout/reference.gds $(BUILD)/layout/latch.gds: $(BUILD)/layout/%.gds: layout/%.tcl
+$(BUILD)/layout/reference.gds $(BUILD)/layout/latch.gds: $(BUILD)/layout/%.gds: layout/%.tcl layout/paint.tcl
 	@mkdir -p $(BUILD)/layout
 	cd $(BUILD)/layout && $(MAGIC) $(CURDIR)/layout/$*.tcl > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@

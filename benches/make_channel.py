@@ -220,9 +220,22 @@ def level_at_strobe():
     ]
 
 
+def code_at_strobe():
+    """Lines that read the two's complement code at the strobe into code, counting garbled outputs."""
+    bits = len(CODE_INPUTS)
+    return [
+        "let garbled = 0",
+        "let word = 0",
+        f"foreach name {' '.join(CODE_INPUTS)}",
+        *level_at_strobe(),
+        "  let word = 2 * word + one",
+        "end",
+        f"let code = word - {2 ** bits} * (word ge {2 ** (bits - 1)})",
+    ]
+
+
 def dcds_control(plan, step_mv):
     """The lines after 'run' of a digital conversion: column levels, then the code and flags at the valid strobe."""
-    bits = len(CODE_INPUTS)
     lines = [
         "let supply = vecmax(v(vdd))",
         "let errors = 0",
@@ -243,13 +256,7 @@ def dcds_control(plan, step_mv):
         f"let inside = (time ge first + 2n) * (time le first + {PERIOD_NS - 2:g}n)",
         "",
         "* CODE AND FLAGS",
-        "let garbled = 0",
-        "let word = 0",
-        f"foreach name {' '.join(CODE_INPUTS)}",
-        *level_at_strobe(),
-        "  let word = 2 * word + one",
-        "end",
-        f"let code = word - {2 ** bits} * (word ge {2 ** (bits - 1)})",
+        *code_at_strobe(),
         "let flags = 0",
         f"foreach name {' '.join(FLAG_INPUTS)}",
         *level_at_strobe(),
@@ -288,7 +295,6 @@ def dcds_control(plan, step_mv):
 
 def sun_control(plan):
     """The lines after 'run' of the bright-pixel case: the column's fall before the reset ramp, code and flags."""
-    bits = len(CODE_INPUTS)
     return "\n".join([
         "let supply = vecmax(v(vdd))",
         f"meas tran col_az find v(col) at={falling(plan['release']) - 2:.4f}n",
@@ -298,13 +304,7 @@ def sun_control(plan):
         "let strobe = v(valid) gt (supply / 2)",
         "let first = vecmin(time * strobe + (1 - strobe))",
         f"let inside = (time ge first + 2n) * (time le first + {PERIOD_NS - 2:g}n)",
-        "let garbled = 0",
-        "let word = 0",
-        f"foreach name {' '.join(CODE_INPUTS)}",
-        *level_at_strobe(),
-        "  let word = 2 * word + one",
-        "end",
-        f"let code = word - {2 ** bits} * (word ge {2 ** (bits - 1)})",
+        *code_at_strobe(),
         *[line for flag in FLAG_INPUTS
           for line in [f"set name = {flag}", *[step[2:] for step in level_at_strobe()], f"let {flag}_flag = one"]],
         "print code reset_miss_flag over_range_flag garbled",

@@ -1,9 +1,6 @@
 # PAINT
 # Coordinates are in um, x across the strip and y along the column from the pixel edge.
-proc rect {layers x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    foreach layer $layers {paint $layer}
-}
+source [file join [file dirname [file normalize [info script]]] paint.tcl]
 
 # {layer x1 y1 x2 y2 ...} shifted by (dx, dy)
 proc shapes {dx dy list} {
@@ -18,29 +15,6 @@ proc vwire {layer x y1 y2 {w 0.34}} {
 
 proc hwire {layer y x1 x2 {w 0.34}} {
     rect $layer [expr {min($x1, $x2)}] [expr {$y - $w/2}] [expr {max($x1, $x2)}] [expr {$y + $w/2}]
-}
-
-# Contact of one cut layer at (x, y), with pads {w h} on the metal below and the metal above
-proc via {cut x y below {above {}}} {
-    if {$above eq ""} {set above $below}
-    foreach metal [dict get {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4}} $cut] pad [list $below $above] {
-        lassign $pad w h
-        if {$h eq ""} {set h $w}
-        rect $metal [expr {$x - $w/2.0}] [expr {$y - $h/2.0}] [expr {$x + $w/2.0}] [expr {$y + $h/2.0}]
-    }
-    set half [dict get {via1 0.13 via2 0.14 via3 0.16} $cut]
-    rect $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc stack {x y cuts pad} {
-    foreach cut $cuts {via $cut $x $y $pad}
-}
-
-# Kit device with its lower-left corner at (x, y)
-proc place {device name x y args} {
-    rect {} $x $y $x $y
-    magic::gencell sky130::$device $name {*}$args
-    select clear
 }
 
 # Tap strip with licon and mcon along its length
@@ -85,12 +59,6 @@ proc inverters {x y names} {
         mcon 0.2 4.665 4.4 4.835
     }
     via via1 [expr {$x + 0.05}] [expr {$y + 2.15}] 0.5
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect {} $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
 }
 
 proc probe {name layer x1 y1 x2 y2} {
