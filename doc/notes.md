@@ -672,4 +672,4 @@ the schematic, before the core was drawn; the others use the extracted core with
 | noise histogram and fixed-pattern noise | `make histogram fpn RUN=` the CI run's build/signoff/siecol | model, tt: analog sigma 190.8 uV against the bench's 177.0 uV, mean trip 0.59 mV; digital 146.7 uV against 86.9 uV; analog FPN 154.0 uV (offsets mean 582 uV, sigma 154 uV), digital FPN 0.45 uV dark and 1.25 uV at 200 mV |
 | bright pixel during reset (R20) | `make sun` at commit 70764b9 | tt, digital CDS: the column fell 104.7 mV between auto-zero and the reset ramp, the reset ramp never crossed, and the code read 2047 with reset_miss set, over_range clear and no output garbled |
 | supply gain trace (R14) | `make psr-trace` at commit 2ec0bd6 | schematic core: vout 1.019, 1.406 and 0.870 per volt of supply at tt, ss_cold and ff_hot; see Trace of vout's supply gain |
-
+| CI, 8 cores, after the leaves' scripts took one set of paint helpers | `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit 2d8d876 | passed in 1683.0 s (28.0 min) with the verdicts and figures of the 70764b9 run (the five GDS files are equal to that run's, shape for shape and label for label); siecol spec 1251 s, faults 395 s; 264 tests passed |
